@@ -1,0 +1,50 @@
+# waltz-tank: build, tests and sign-off
+
+CONFIG := signoff/waltz_tank.toml
+CORNER ?= tt
+CORNERS := tt ss_cold ff_hot lowf_hot highf_cold
+
+.PHONY: all setup build test main signoff tables band-table clean
+
+all: build
+
+include rtl/rtl.mk
+
+# Python packages that the measurement code and its tests import
+setup: build/.setup
+build/.setup:
+	python3 -m pip install -q numpy pytest
+	mkdir -p build && touch $@
+
+build: setup cosim
+
+test: build
+	python3 -m pytest -q
+	$(MAKE) --no-print-directory logic-test
+
+# The typical calibration: the whole circuit with the logic in d_cosim
+main: build
+	signoff sim $(CONFIG) main --corner $(CORNER) -j 1
+
+signoff: build
+	signoff run $(CONFIG)
+
+# npn13G2 fT and gm/Ic at tt, the table the HBTs are sized from
+tables:
+	mkdir -p build/tables
+	cd build/tables && SPICE_USERINIT_DIR=$(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice PDK=ihp-sg13g2 \
+		ngspice -b ../../benches/hbt_table.sp > hbt_table.log
+	python3 -m waltz.hbt_table build/tables/hbt_table.log > doc/npn13g2_tables.csv
+
+# The tune bench at every corner, one core each, and the per-band table from it
+band-table: build
+	mkdir -p build/corners
+	for corner in $(CORNERS); do \
+		signoff sim $(CONFIG) tune --corner $$corner -j 1 --out build/corners/tune_$$corner \
+			> build/corners/tune_$$corner.out 2>&1 & \
+	done; wait
+	python3 -m waltz.band_report $(foreach corner,$(CORNERS),$(corner)=build/corners/tune_$(corner)/spec/tune/$(corner)/run.log) \
+		> doc/band_table.rst
+
+clean:
+	rm -rf build

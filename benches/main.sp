@@ -1,0 +1,116 @@
+* main: the whole circuit calibrates itself to 26.0 GHz with vtune held at 0.75 V
+
+.include ../cells/waltz_tank.spice
+.include ../cells/prescaler.spice
+
+.param vdd=1.5 vpre=2.5 vddd=1.2
+
+* timeline: reset until 12 ns, start at 12 ns, done near 335 ns; the frequency is read
+* at 338, 352 and 374 ns, 10 ns after each vtune step so the varactor gates settle
+.param tlow=342n thigh=364n
+
+* supplies, one source a rail for the power figure
+vcc vcc 0 {vdd}
+vpre vpre 0 {vpre}
+vddd vddd 0 {vddd}
+
+* enable, and vtune from the loop filter's 1 kohm: 0.75 V, then 0.3 and 1.2 V in the picked band
+ven ensrc 0 {vddd}
+ren ensrc en 200
+vtn tunesrc 0 pwl(0 0.75 {tlow} 0.75 {tlow+100p} 0.3 {thigh} 0.3 {thigh+100p} 1.2)
+rtn tunesrc vtune 1k
+
+* 100 MHz reference, reset and start with real edges
+vclk clksrc 0 pulse(0 {vddd} 5n 50p 50p 4.95n 10n)
+rclk clksrc clk_ref 50
+vrst rstsrc 0 pwl(0 0 12n 0 12.05n {vddd})
+rrst rstsrc rst_n 200
+vstart startsrc 0 pwl(0 0 12n 0 12.05n {vddd})
+rstart startsrc start 200
+vlong long 0 0
+vhigh tie_high 0 {vddd}
+vlow tie_low 0 0
+
+* calibration logic in d_cosim; target 260 = 00100000100
+abridge_in [clk_ref rst_n start long
++ tie_low tie_low tie_high tie_low tie_low tie_low tie_low tie_low tie_high tie_low tie_low
++ div64 res3 res2 res1 res0]
++ [d_clk_ref d_rst_n d_start d_long
++ d_target10 d_target9 d_target8 d_target7 d_target6 d_target5 d_target4 d_target3 d_target2
++ d_target1 d_target0 d_div64 d_res3 d_res2 d_res1 d_res0] to_logic
+.model to_logic adc_bridge in_low={0.4*vddd} in_high={0.6*vddd} rise_delay=20p fall_delay=20p
+
+acal [d_clk_ref d_rst_n d_start d_long
++ d_target10 d_target9 d_target8 d_target7 d_target6 d_target5 d_target4 d_target3 d_target2
++ d_target1 d_target0 d_div64 d_res3 d_res2 d_res1 d_res0]
++ [d_band3 d_band2 d_band1 d_band0
++ d_bank14 d_bank13 d_bank12 d_bank11 d_bank10 d_bank9 d_bank8 d_bank7 d_bank6 d_bank5 d_bank4 d_bank3 d_bank2 d_bank1 d_bank0
++ d_trim3 d_trim2 d_trim1 d_trim0 d_frz d_done] waltz_cal
+.model waltz_cal d_cosim simulation="$ROOT/build/cosim/waltz_cal_cosim.so" delay=100p
+
+abridge_out [d_band3 d_band2 d_band1 d_band0
++ d_bank14 d_bank13 d_bank12 d_bank11 d_bank10 d_bank9 d_bank8 d_bank7 d_bank6 d_bank5 d_bank4 d_bank3 d_bank2 d_bank1 d_bank0
++ d_trim3 d_trim2 d_trim1 d_trim0 d_frz d_done]
++ [band3 band2 band1 band0
++ bank_on14 bank_on13 bank_on12 bank_on11 bank_on10 bank_on9 bank_on8 bank_on7 bank_on6 bank_on5 bank_on4 bank_on3 bank_on2 bank_on1 bank_on0
++ park3 park2 park1 park0 frz done] to_vddd
+.model to_vddd dac_bridge out_low=0 out_high={vddd} t_rise=50p t_fall=50p
+
+* the circuit
+xdut vcc vpre vddd en vtune bank_on0 bank_on1 bank_on2 bank_on3 bank_on4 bank_on5 bank_on6 bank_on7 bank_on8 bank_on9 bank_on10 bank_on11 bank_on12 bank_on13 bank_on14
++ park0 park1 park2 park3 frz outp outn div64 res0 res1 res2 res3 0 waltz_tank
+rlp outp 0 50
+rln outn 0 50
+
+* flip-flop input loads of the logic on the prescaler outputs
+cdiv64 div64 0 5f
+cres3 res3 0 3f
+cres2 res2 0 3f
+cres1 res1 0 3f
+cres0 res0 0 3f
+
+* defined start: latches of the chain, and a small kick on the tank
+.ic v(xdut.xprescaler.xdiv1.mp)=2.1 v(xdut.xprescaler.xdiv1.mn)=2.4 v(xdut.xprescaler.xdiv1.sp)=2.1 v(xdut.xprescaler.xdiv1.sn)=2.4
+.ic v(xdut.xprescaler.xdiv2.mp)=2.1 v(xdut.xprescaler.xdiv2.mn)=2.4 v(xdut.xprescaler.xdiv2.sp)=2.1 v(xdut.xprescaler.xdiv2.sn)=2.4
+.ic v(xdut.xprescaler.xdiv3.mp)=2.1 v(xdut.xprescaler.xdiv3.mn)=2.4 v(xdut.xprescaler.xdiv3.sp)=2.1 v(xdut.xprescaler.xdiv3.sn)=2.4
+.ic v(xdut.xprescaler.xdiv4.mp)=2.1 v(xdut.xprescaler.xdiv4.mn)=2.4 v(xdut.xprescaler.xdiv4.sp)=2.1 v(xdut.xprescaler.xdiv4.sn)=2.4
+.ic v(xdut.xprescaler.xdiv5.mp)=2.1 v(xdut.xprescaler.xdiv5.mn)=2.4 v(xdut.xprescaler.xdiv5.sp)=2.1 v(xdut.xprescaler.xdiv5.sn)=2.4
+.ic v(xdut.xprescaler.xdiv6.mp)=2.1 v(xdut.xprescaler.xdiv6.mn)=2.4 v(xdut.xprescaler.xdiv6.sp)=2.1 v(xdut.xprescaler.xdiv6.sn)=2.4
+.ic v(xdut.bp)=1.45 v(xdut.bn)=1.35
+
+.control
+set num_threads=1
+save xdut.bp xdut.bn done frz band3 band2 band1 band0 vcc vpre vddd vcc#branch vpre#branch vddd#branch start
+option method=trap reltol=1e-3
+tran 1p 384n 0 1p
+
+let vd = v(xdut.bp) - v(xdut.bn)
+meas tran done_at when v(done)=0.6 rise=1
+meas tran start_at when v(start)=0.6 rise=1
+meas tran b3 find v(band3) at=338n
+meas tran b2 find v(band2) at=338n
+meas tran b1 find v(band1) at=338n
+meas tran b0 find v(band0) at=338n
+meas tran tmid1 when vd=0 rise=1 td=338n
+meas tran tmid2 when vd=0 rise=81 td=338n
+meas tran tlow1 when vd=0 rise=1 td=352n
+meas tran tlow2 when vd=0 rise=81 td=352n
+meas tran thigh1 when vd=0 rise=1 td=374n
+meas tran thigh2 when vd=0 rise=81 td=374n
+let supply_power = -(v(vcc)*vcc#branch + v(vpre)*vpre#branch + v(vddd)*vddd#branch)
+meas tran power avg supply_power from=30n to=330n
+
+let half = 0.6
+let band_picked = 8*(b3 gt half) + 4*(b2 gt half) + 2*(b1 gt half) + (b0 gt half)
+let f_mid_ghz = 80/(tmid2-tmid1)/1e9
+let f_low_ghz = 80/(tlow2-tlow1)/1e9
+let f_high_ghz = 80/(thigh2-thigh1)/1e9
+let below = 26.0 - f_low_ghz
+let above = f_high_ghz - 26.0
+let hold_margin_mhz = 1000*(below*(below le above) + above*(above lt below))
+let power_mw = 1000*power
+let cal_time_ns = (done_at - start_at)*1e9
+print band_picked f_low_ghz f_mid_ghz f_high_ghz hold_margin_mhz power_mw cal_time_ns
+.endc
+
+.end

@@ -1,0 +1,20 @@
+* waltz-tank: VCO, output buffer and prescaler
+
+.subckt waltz_tank vcc vpre vddd en vtune bank_on0 bank_on1 bank_on2 bank_on3 bank_on4
++ bank_on5 bank_on6 bank_on7 bank_on8 bank_on9 bank_on10 bank_on11 bank_on12 bank_on13 bank_on14
++ park0 park1 park2 park3 frz outp outn div64 res0 res1 res2 res3 gnd
+
+* tank and core
+xcoil bp bn vbias coil_tank lhalf=41.5p
+xcore vcc bp bn emp emn gnd vco_core
+xemit emp emn tail coil_emit
+xtail vcc en tail vbias gnd vco_tail
+xvar bp bn vtune park0 park1 park2 park3 vcc vddd gnd varactor
+xbank bp bn bank_on0 bank_on1 bank_on2 bank_on3 bank_on4 bank_on5 bank_on6 bank_on7
++ bank_on8 bank_on9 bank_on10 bank_on11 bank_on12 bank_on13 bank_on14 vddd gnd cap_bank
+
+* loads on the tank
+xbuffer vcc bp bn outp outn gnd out_buffer
+xprescaler vpre vddd bp bn frz div64 res0 res1 res2 res3 gnd prescaler
+
+.ends waltz_tank

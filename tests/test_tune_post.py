@@ -1,0 +1,64 @@
+import pytest
+
+from waltz.runlog import read_rows
+from waltz.tune_post import tune_figures
+
+VTUNES = (0.3, 0.4, 0.75, 1.1, 1.2)
+# band centre falls 0.4 GHz a band; each band spans 0.8 GHz, linear in vtune
+OFFSETS = (-0.4, -0.311, 0.0, 0.311, 0.4)
+
+
+def write_log(path, skip=None, swing=0.4, weak=None):
+    lines = ["Doing analysis at TEMP = 27"]
+    for band in range(16):
+        centre = 29.0 - 0.4 * band
+        for vtune, offset in zip(VTUNES, OFFSETS):
+            if (band, vtune) == skip:
+                continue
+            outp = weak[2] if weak and weak[:2] == (band, vtune) else swing
+            lines.append(f"tune_point {band} {vtune} {(centre + offset) * 1e9:.6e} {outp} {swing} -0.02")
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_known_table(tmp_path):
+    figures = tune_figures(write_log(tmp_path / "run.log"))
+    assert figures["f_low_ghz"] == pytest.approx(29.0 - 6.0 - 0.4)
+    assert figures["f_high_ghz"] == pytest.approx(29.4)
+    # adjacent bands share 0.4 of their 0.8 GHz
+    assert figures["overlap_min_pct"] == pytest.approx(50.0)
+    assert figures["kvco_min_ghz_per_v"] == pytest.approx(0.622 / 0.7)
+    # 0.4 GHz half less half of the 0.4 GHz step and 125 MHz
+    assert figures["half_span_margin_min_mhz"] == pytest.approx(75.0)
+    # 0.2 V peak into 50 ohm is -4.0 dBm
+    assert figures["pout_min_dbm"] == pytest.approx(-3.98, abs=0.01)
+    assert figures["core_current_max_ma"] == pytest.approx(20.0)
+
+
+def test_weakest_output_found_first_and_last(tmp_path):
+    for place in ((0, 0.3), (15, 1.2)):
+        figures = tune_figures(write_log(tmp_path / "run.log", weak=(*place, 0.2)))
+        assert figures["pout_min_dbm"] == pytest.approx(-10.0, abs=0.01)
+
+
+def test_missing_point_fails(tmp_path):
+    with pytest.raises(ValueError, match="no tune point"):
+        tune_figures(write_log(tmp_path / "run.log", skip=(7, 0.75)))
+
+
+def test_garbled_row_fails(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("tune_point 0 0.3 2.9e10 0.4 nan -0.02\n")
+    with pytest.raises(ValueError, match="not finite"):
+        read_rows(log, "tune_point", 6)
+    log.write_text("tune_point 0 0.3 2.9e10 0.4\n")
+    with pytest.raises(ValueError, match="expected 6"):
+        read_rows(log, "tune_point", 6)
+
+
+def test_missing_log_fails(tmp_path):
+    with pytest.raises(ValueError, match="no such log"):
+        tune_figures(tmp_path / "absent.log")
+    (tmp_path / "empty.log").write_text("")
+    with pytest.raises(ValueError, match="did not finish"):
+        tune_figures(tmp_path / "empty.log")

@@ -1,0 +1,1 @@
+"""Measurements that turn ngspice output into the waltz-tank figures."""
