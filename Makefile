@@ -20,6 +20,7 @@ build: setup cosim
 
 test: build
 	python3 -m pytest -q
+	$(MAKE) --no-print-directory cosim-smoke
 	$(MAKE) --no-print-directory logic-test
 
 # The typical calibration: the whole circuit with the logic in d_cosim

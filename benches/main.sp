@@ -5,9 +5,9 @@
 
 .param vdd=1.5 vpre=2.5 vddd=1.2
 
-* timeline: reset until 12 ns, start at 12 ns, done near 335 ns; the frequency is read
-* at 338, 352 and 374 ns, 10 ns after each vtune step so the varactor gates settle
-.param tlow=342n thigh=364n
+* timeline: reset and start at 6 ns, done 345 ns later; the frequency is read at 354,
+* 368 and 382 ns, 10 ns after each vtune step so that the varactor gates settle
+.param tlow=358n thigh=372n
 
 * supplies, one source a rail for the power figure
 vcc vcc 0 {vdd}
@@ -23,9 +23,9 @@ rtn tunesrc vtune 1k
 * 100 MHz reference, reset and start with real edges
 vclk clksrc 0 pulse(0 {vddd} 5n 50p 50p 4.95n 10n)
 rclk clksrc clk_ref 50
-vrst rstsrc 0 pwl(0 0 12n 0 12.05n {vddd})
+vrst rstsrc 0 pwl(0 0 6n 0 6.05n {vddd})
 rrst rstsrc rst_n 200
-vstart startsrc 0 pwl(0 0 12n 0 12.05n {vddd})
+vstart startsrc 0 pwl(0 0 6n 0 6.05n {vddd})
 rstart startsrc start 200
 vlong long 0 0
 vhigh tie_high 0 {vddd}
@@ -82,23 +82,29 @@ cres0 res0 0 3f
 set num_threads=1
 save xdut.bp xdut.bn done frz band3 band2 band1 band0 vcc vpre vddd vcc#branch vpre#branch vddd#branch start
 option method=trap reltol=1e-3
-tran 1p 384n 0 1p
+tran 1p 386n 0 1p
 
 let vd = v(xdut.bp) - v(xdut.bn)
 meas tran done_at when v(done)=0.6 rise=1
 meas tran start_at when v(start)=0.6 rise=1
-meas tran b3 find v(band3) at=338n
-meas tran b2 find v(band2) at=338n
-meas tran b1 find v(band1) at=338n
-meas tran b0 find v(band0) at=338n
-meas tran tmid1 when vd=0 rise=1 td=338n
-meas tran tmid2 when vd=0 rise=81 td=338n
-meas tran tlow1 when vd=0 rise=1 td=352n
-meas tran tlow2 when vd=0 rise=81 td=352n
-meas tran thigh1 when vd=0 rise=1 td=374n
-meas tran thigh2 when vd=0 rise=81 td=374n
+meas tran b3 find v(band3) at=354n
+meas tran b2 find v(band2) at=354n
+meas tran b1 find v(band1) at=354n
+meas tran b0 find v(band0) at=354n
+meas tran tmid1 when vd=0 rise=1 td=354n
+meas tran tmid2 when vd=0 rise=81 td=354n
+meas tran tlow1 when vd=0 rise=1 td=368n
+meas tran tlow2 when vd=0 rise=81 td=368n
+meas tran thigh1 when vd=0 rise=1 td=382n
+meas tran thigh2 when vd=0 rise=81 td=382n
 let supply_power = -(v(vcc)*vcc#branch + v(vpre)*vpre#branch + v(vddd)*vddd#branch)
 meas tran power avg supply_power from=30n to=330n
+
+* The picked band is read 3 ns after done is due; a later done leaves no figure.
+if done_at gt 353n
+  echo "main: calibration not done by 353 ns"
+  quit 1
+end
 
 let half = 0.6
 let band_picked = 8*(b3 gt half) + 4*(b2 gt half) + 2*(b1 gt half) + (b0 gt half)
@@ -111,6 +117,7 @@ let hold_margin_mhz = 1000*(below*(below le above) + above*(above lt below))
 let power_mw = 1000*power
 let cal_time_ns = (done_at - start_at)*1e9
 print band_picked f_low_ghz f_mid_ghz f_high_ghz hold_margin_mhz power_mw cal_time_ns
+rusage all
 .endc
 
 .end

@@ -1,6 +1,6 @@
 * match: band nearest 26.0 GHz under mismatch, its edges and the output
 
-.param band=8 vt=0.75 enable=1 ten=1n
+.param band=8 vt=0.75 enable=1 ten=10n
 .include vco_fixture.sp
 
 * small start kick, as thermal noise would give

@@ -1,6 +1,6 @@
 * tune: every band at five tuning voltages, buffer into 50 ohm, prescaler input as load
 
-.param band=0 vt=0.75 enable=1 ten=1n
+.param band=0 vt=0.75 enable=1 ten=10n
 .include vco_fixture.sp
 
 * small start kick, as thermal noise would give
@@ -20,13 +20,24 @@ foreach b 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     option method=trap reltol=1e-3
     tran 0.5p 2.6n 0 1p
     let vd = v(bp)-v(bn)
+
+    * markers, so that a measure that did not run leaves no point
+    let tfirst = -1
+    let tlast = -1
+    let outp_pp = -1
+    let outn_pp = -1
+    let icore = 1
     meas tran tfirst when vd=0 rise=1 td=1.9n
     meas tran tlast when vd=0 rise=11 td=1.9n
     meas tran outp_pp pp v(outp) from=2.0n to=2.6n
     meas tran outn_pp pp v(outn) from=2.0n to=2.6n
     meas tran icore avg vcore#branch from=2.0n to=2.6n
-    let fosc = 10/(tlast-tfirst)
-    echo "tune_point $b $v $&fosc $&outp_pp $&outn_pp $&icore"
+    if (tfirst gt 0) and (tlast gt tfirst) and (outp_pp gt 0) and (outn_pp gt 0) and (icore lt 0)
+      let fosc = 10/(tlast-tfirst)
+      echo "tune_point $b $v $&fosc $&outp_pp $&outn_pp $&icore"
+    else
+      echo "tune_missing $b $v"
+    end
   end
 end
 .endc

@@ -45,16 +45,22 @@ xrg5 g4 g5 gnd rppd w=1u l=4u b=0
 xrg6 g5 g6 gnd rppd w=1u l=4u b=0
 xrg7 g6 g7 gnd rppd w=1u l=4u b=0
 xrg8 g7 vmid gnd rppd w=1u l=4u b=0
-xcvg vg gnd cap_cmim w=20u l=20u
+xcvgh vgr gnd cap_cmim w=20u l=20u
+xcvgl g4 gnd cap_cmim w=20u l=20u
+
+* Halves of the varactor sit on gate biases a quarter of the replica Vgs above
+* and below vg, which spreads the C-V over the tuning window and keeps KVCO
+* from peaking at mid-tune.
 
 * main section, always on vtune: span of the highest bands
-xmain bp bn vtune vg gnd varactor_section wv=31u nf=31 side=16u
+xmainh bp bn vtune vgr gnd varactor_section wv=15.5u nf=15 side=11.3u
+xmainl bp bn vtune g4 gnd varactor_section wv=15.5u nf=15 side=11.3u
 
 * trim sections, parked in the upper bands so KVCO does not grow as f^3
-xtrim0 bp bn tune0 vg gnd varactor_section wv=8.4u nf=7 side=8.3u
-xtrim1 bp bn tune1 vg gnd varactor_section wv=8.4u nf=7 side=8.3u
-xtrim2 bp bn tune2 vg gnd varactor_section wv=8.4u nf=7 side=8.3u
-xtrim3 bp bn tune3 vg gnd varactor_section wv=8.4u nf=7 side=8.3u
+xtrim0 bp bn tune0 vgr gnd varactor_section wv=8.4u nf=7 side=8.3u
+xtrim1 bp bn tune1 g4 gnd varactor_section wv=8.4u nf=7 side=8.3u
+xtrim2 bp bn tune2 vgr gnd varactor_section wv=8.4u nf=7 side=8.3u
+xtrim3 bp bn tune3 g4 gnd varactor_section wv=8.4u nf=7 side=8.3u
 xpark0 tune0 vtune vmid park0 vddd gnd varactor_park
 xpark1 tune1 vtune vmid park1 vddd gnd varactor_park
 xpark2 tune2 vtune vmid park2 vddd gnd varactor_park

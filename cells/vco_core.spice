@@ -2,7 +2,8 @@
 
 .subckt vco_core vcc bp bn ep en gnd
 
-* pair: Nx=8 at 8 mA, 1 mA per Nx, well below peak fT so rb and noise stay low
+* pair: Nx=8 at 11 mA, 1.4 mA per Nx, below the 2.3 mA per Nx of peak fT so that rb
+* and Cpi stay low; the negative conductance is set by C_T and the emitter caps
 xq1 vcc bp ep gnd npn13G2 Nx=8
 xq2 vcc bn en gnd npn13G2 Nx=8
 

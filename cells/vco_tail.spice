@@ -2,7 +2,7 @@
 
 .subckt vco_tail vcc en tail vbias gnd
 
-* reference: 1 mA through two 1 kohm rppd units in parallel
+* reference: 0.75 mA through two 1 kohm rppd units in parallel
 xrr1 vcc nref gnd rppd w=1u l=4u b=0
 xrr2 vcc nref gnd rppd w=1u l=4u b=0
 xqref nref nref eref gnd npn13G2 Nx=1
@@ -10,7 +10,7 @@ xreref eref sref gnd rppd w=2u l=0.5u b=0
 xmref sref en gnd gnd sg13_lv_nmos w=10u l=0.13u ng=4 as=2.9p ad=2.9p ps=22.3u pd=22.3u
 xcref nref gnd cap_cmim w=12u l=12u
 
-* tail: three Nx=10 devices, 30 times the reference, 8 mA each
+* tail: three Nx=10 devices, 30 times the reference, 7.5 mA each (0.75 mA per Nx)
 * degeneration about 60 mV: little headroom is left at ss_cold
 xqt1 tail nref et1 gnd npn13G2 Nx=10
 xqt2 tail nref et2 gnd npn13G2 Nx=10
