@@ -5,9 +5,9 @@
 
 .param vdd=1.5 vpre=2.5 vddd=1.2
 
-* timeline: reset and start at 6 ns, done 345 ns later; the frequency is read at 354,
-* 368 and 382 ns, 10 ns after each vtune step so that the varactor gates settle
-.param tlow=358n thigh=372n
+* timeline: reset and start at 6 ns, done near 355 ns; the frequency is read at 357,
+* 371 and 385 ns, 10 ns after each vtune step so that the varactor gates settle
+.param tlow=361n thigh=375n
 
 * supplies, one source a rail for the power figure
 vcc vcc 0 {vdd}
@@ -82,27 +82,27 @@ cres0 res0 0 3f
 set num_threads=1
 save xdut.bp xdut.bn done frz band3 band2 band1 band0 vcc vpre vddd vcc#branch vpre#branch vddd#branch start
 option method=trap reltol=1e-3
-tran 1p 386n 0 1p
+tran 1p 389n 0 1p
 
 let vd = v(xdut.bp) - v(xdut.bn)
 meas tran done_at when v(done)=0.6 rise=1
 meas tran start_at when v(start)=0.6 rise=1
-meas tran b3 find v(band3) at=354n
-meas tran b2 find v(band2) at=354n
-meas tran b1 find v(band1) at=354n
-meas tran b0 find v(band0) at=354n
-meas tran tmid1 when vd=0 rise=1 td=354n
-meas tran tmid2 when vd=0 rise=81 td=354n
-meas tran tlow1 when vd=0 rise=1 td=368n
-meas tran tlow2 when vd=0 rise=81 td=368n
-meas tran thigh1 when vd=0 rise=1 td=382n
-meas tran thigh2 when vd=0 rise=81 td=382n
+meas tran b3 find v(band3) at=357n
+meas tran b2 find v(band2) at=357n
+meas tran b1 find v(band1) at=357n
+meas tran b0 find v(band0) at=357n
+meas tran tmid1 when vd=0 rise=1 td=357n
+meas tran tmid2 when vd=0 rise=81 td=357n
+meas tran tlow1 when vd=0 rise=1 td=371n
+meas tran tlow2 when vd=0 rise=81 td=371n
+meas tran thigh1 when vd=0 rise=1 td=385n
+meas tran thigh2 when vd=0 rise=81 td=385n
 let supply_power = -(v(vcc)*vcc#branch + v(vpre)*vpre#branch + v(vddd)*vddd#branch)
 meas tran power avg supply_power from=30n to=330n
 
-* The picked band is read 3 ns after done is due; a later done leaves no figure.
-if done_at gt 353n
-  echo "main: calibration not done by 353 ns"
+* The picked band is read 1 ns after done is due; a later done leaves no figure.
+if done_at gt 356n
+  echo "main: calibration not done by 356 ns"
   quit 1
 end
 

@@ -16,9 +16,11 @@ foreach b 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     reset
 
     * reset restores the deck's options, so the main bench's integration is set
-    * after it: trapezoidal at reltol 1e-3 reads within 0.1 % of Gear at 1e-4
+    * after it: trapezoidal at reltol 1e-3 reads within 0.1 % of Gear at 1e-4.
+    * The run ends 50 ps past the last window, because one point once stopped on
+    * 'timestep too small' at the very end of the run.
     option method=trap reltol=1e-3
-    tran 0.5p 2.6n 0 1p
+    tran 0.5p 2.65n 0 1p
     let vd = v(bp)-v(bn)
 
     * markers, so that a measure that did not run leaves no point

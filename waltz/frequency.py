@@ -4,7 +4,7 @@ import math
 
 import numpy as np
 
-from ._validate import positive
+from ._validate import paired, positive
 
 MIN_CROSSINGS = 3
 
@@ -84,14 +84,7 @@ def dbm_from_waveform(time, values, t_start: float, t_stop: float, r_ohm: float 
 
 
 def _window(time, values, t_start, t_stop):
-    time = np.asarray(time, dtype=float)
-    values = np.asarray(values, dtype=float)
-    if time.ndim != 1 or time.shape != values.shape:
-        raise ValueError(f"time {time.shape} and values {values.shape} must be 1-D of equal length")
-    if len(time) < 2:
-        raise ValueError("need at least 2 samples")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(values))):
-        raise ValueError("time or values contain non-finite samples")
+    time, values = paired(time, values, "time", 2)
     if np.any(np.diff(time) < 0):
         raise ValueError("time must not decrease")
     if time[-1] <= time[0]:

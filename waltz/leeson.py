@@ -4,7 +4,7 @@ import math
 
 import numpy as np
 
-from ._validate import non_negative, positive
+from ._validate import non_negative, paired, positive
 
 BOLTZMANN = 1.380649e-23
 
@@ -97,14 +97,7 @@ def _parabola(f_left, f_mid, f_right, z_left, z_mid, z_right, f):
 
 
 def _sweep(freq_hz, values):
-    freq_hz = np.asarray(freq_hz, dtype=float)
-    values = np.asarray(values, dtype=float)
-    if freq_hz.ndim != 1 or freq_hz.shape != values.shape:
-        raise ValueError(f"frequency {freq_hz.shape} and data {values.shape} must be 1-D of equal length")
-    if len(freq_hz) < 3:
-        raise ValueError("the AC sweep needs at least 3 points")
-    if not (np.all(np.isfinite(freq_hz)) and np.all(np.isfinite(values))):
-        raise ValueError("the AC sweep contains non-finite values")
+    freq_hz, values = paired(freq_hz, values, "frequency", 3)
     if np.any(np.diff(freq_hz) <= 0) or freq_hz[0] <= 0:
         raise ValueError("AC frequencies must be positive and increase strictly")
     return freq_hz, values

@@ -23,7 +23,21 @@ tuning voltage mid-window. Every block is a hand-written transistor netlist.
 
 ## Results
 
+RESULTS_INTRO
+
 RESULTS_TABLE
+
+Rows that are missed, and parts that are not built yet (the drawn core,
+varactor and bank, the Verilog-A model, the logic flow), stand in
+`signoff/pending` with their figures and reasons. The design failures met so
+far and their fixes are in `doc/design_failures.rst`, the review of the plan in
+`doc/design_review.rst`, and the per-band table at the five corners in
+`doc/band_table.rst`.
+
+Phase noise is a Leeson estimate (tank Q from an AC run with the core off,
+noise factor from .noise, signal power from a transient), not a periodic noise
+analysis. No block contains a self-biased reference or a feedback amplifier,
+so there is no start-up or stability bench other than the VCO's own.
 
 ## Use
 
