@@ -68,3 +68,17 @@ The varactor gates are fed through 40 kohm, so after a vtune step the gates
 relax with a time constant near 9 ns and the frequency drifts meanwhile. The main
 bench reads the frequency 10 ns after each step, which leaves a few tens of
 MHz of error (pending: a lower feed resistance costs Q).
+
+Trapezoidal integration stopping on 'timestep too small'
+--------------------------------------------------------
+
+Trapezoidal integration at reltol 1e-3 reads the oscillator within 0.1 % of
+Gear at 1e-4 in a quarter of the time, where Gear at 1e-3 reads 0.6 % low. It
+stopped twice on 'timestep too small', once at the enable breakpoint of the
+fixture (ss_cold, band 3) and once at the last time point of a tune run (tt,
+band 2). The enable edge of the tune and match benches was moved past the end of
+the run and the tune run now ends 50 ps after its last window. The main bench
+still stops this way at 240 ns at ss_cold and at lowf_hot (a clock edge during
+the fourth window), so the calibration at those two corners has no figure yet
+(pending). Gear, which does not stop there, would take about 80 minutes a corner
+and read the frequency 0.6 % low at the same tolerance.

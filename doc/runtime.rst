@@ -13,7 +13,10 @@ integration at reltol 1e-3 takes about 9 s of CPU per simulated ns at tt;
 Gear at reltol 1e-4 took 25 s per ns, which is why the main bench sets its own
 options (see the design failure notes).
 
-MAIN_TIMES
+The main bench at tt took 2444 s of CPU (408,969 time points) in the run of
+``signoff sim signoff/waltz_tank.toml main`` at all five corners at once, while
+other benches shared the 8 cores. At ss_cold the same run stopped on 'timestep
+too small' at 240 ns after 1516 s, which puts a whole ss_cold run near 2500 s.
 
 Whole sign-off
 --------------

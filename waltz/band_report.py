@@ -6,6 +6,8 @@ from pathlib import Path
 from .bands import CENTRE, HIGH, LOW, band_figures
 from .tune_post import band_table, tune_points
 
+RULE = "====  ========  =========  ========  =====  ======  ======"
+
 
 def report(logs: dict[str, Path]) -> str:
     lines = [
@@ -29,27 +31,16 @@ def report(logs: dict[str, Path]) -> str:
             f"Coverage {figures.f_low_ghz:.2f} to {figures.f_high_ghz:.2f} GHz, least overlap "
             f"{figures.overlap_min_pct:.0f} %, KVCO {figures.kvco_min:.2f} to {figures.kvco_max:.2f} GHz/V.",
             "",
-            ".. list-table::",
-            "   :header-rows: 1",
-            "",
-            "   * - Band",
-            "     - f(0.3 V), GHz",
-            "     - f(0.75 V), GHz",
-            "     - f(1.2 V), GHz",
-            "     - Span, GHz",
-            "     - KVCO, GHz/V",
-            "     - Margin, MHz",
+            RULE,
+            "Band  f(0.3 V)  f(0.75 V)  f(1.2 V)  Span   KVCO    Margin",
+            "      GHz       GHz        GHz       GHz    GHz/V   MHz",
+            RULE,
         ]
         for code, row in table.items():
-            lines += [
-                f"   * - {code}",
-                f"     - {row[LOW]:.3f}",
-                f"     - {row[CENTRE]:.3f}",
-                f"     - {row[HIGH]:.3f}",
-                f"     - {figures.span_ghz[code]:.3f}",
-                f"     - {figures.kvco_ghz_per_v[code]:.2f}",
-                f"     - {figures.half_margin_mhz[code]:.0f}",
-            ]
+            lines.append(f"{code:<4}  {row[LOW]:<8.3f}  {row[CENTRE]:<9.3f}  {row[HIGH]:<8.3f}  "
+                         f"{figures.span_ghz[code]:<5.3f}  {figures.kvco_ghz_per_v[code]:<6.2f}  "
+                         f"{figures.half_margin_mhz[code]:.0f}")
+        lines.append(RULE)
     return "\n".join(lines) + "\n"
 
 
