@@ -58,7 +58,7 @@ Main bench run time
 With Gear integration and reltol 1e-4 the whole circuit took 25 s of CPU per
 simulated ns (about 4300 steps per ns), which would have been 2.7 hours for the
 calibration. The main bench runs trapezoidal integration with reltol 1e-3,
-about 9 s per ns. The count of 100 MHz per count is far coarser than the
+about 5 s per ns over the whole run at tt. The count of 100 MHz per count is far coarser than the
 frequency error of the looser tolerance.
 
 Varactor gate settling after a vtune step

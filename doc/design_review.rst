@@ -100,4 +100,6 @@ hand-written transistor netlists, simulated with estimated wire loads.
        between two bands can leave 26.0 GHz out of reach, and no row gates it.
      - The half-span margin is a gating row of the project's configuration
        (``half_span_margin``), at every corner.
-     - tune. Open: the first cut misses it (signoff/pending gives the figure).
+     - tune. Open: the first cut holds it at tt (42 MHz), lowf_hot and
+       highf_cold, and misses it at ss_cold (-124 MHz) and ff_hot (-24 MHz),
+       listed in signoff/pending.
