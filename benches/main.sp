@@ -100,7 +100,7 @@ meas tran thigh2 when vd=0 rise=81 td=385n
 let supply_power = -(v(vcc)*vcc#branch + v(vpre)*vpre#branch + v(vddd)*vddd#branch)
 meas tran power avg supply_power from=30n to=330n
 
-* The picked band is read 1 ns after done is due; a later done leaves no figure.
+* The picked band is read about 2 ns after done; a later done leaves no figure.
 if done_at gt 356n
   echo "main: calibration not done by 356 ns"
   quit 1

@@ -33,8 +33,8 @@ xrb2 b1 gnd gnd rppd w=1u l=4u b=0
 xcmid vmid gnd cap_cmim w=20u l=20u
 
 * Vth-tracking gate bias: a diode replica sits on vmid like the varactor
-* channel at mid-tune, and vg takes three quarters of its Vgs, which puts
-* the large-signal C-V centre near vmid
+* channel at mid-tune, and the divider below it gives the two gate biases,
+* the full replica Vgs (vgr) and half of it (g4), around a centre near vmid
 xrr1 vcc vgr gnd rppd w=1u l=4u b=0
 xrep vgr vgr vmid gnd sg13_lv_nmos w=2u l=0.25u as=0.58p ad=0.58p ps=4.58u pd=4.58u
 xrg1 vgr g1 gnd rppd w=1u l=4u b=0
@@ -48,8 +48,8 @@ xrg8 g7 vmid gnd rppd w=1u l=4u b=0
 xcvgh vgr gnd cap_cmim w=20u l=20u
 xcvgl g4 gnd cap_cmim w=20u l=20u
 
-* Halves of the varactor sit on gate biases a quarter of the replica Vgs above
-* and below vg, which spreads the C-V over the tuning window and keeps KVCO
+* Halves of the varactor sit on the two gate biases, a quarter of the replica
+* Vgs above and below the three-quarter tap, which spreads the C-V over the tuning window and keeps KVCO
 * from peaking at mid-tune.
 
 * main section, always on vtune: span of the highest bands

@@ -9,6 +9,7 @@ import numpy as np
 
 from .frequency import amplitude, frequency
 from .leeson import leeson_dbc_hz, q_from_bandwidth, q_from_phase_slope, tank_signal_power_w
+from ._validate import paired
 from .runlog import read_rows
 from .waveform import read_wrdata
 
@@ -59,10 +60,7 @@ def oscillation(path) -> tuple[float, float]:
 
 def flicker_corner(freq_hz, density) -> float:
     """Highest frequency where the density is sqrt(2) times its white floor, or 0 without a corner."""
-    freq_hz = np.asarray(freq_hz, dtype=float)
-    density = np.asarray(density, dtype=float)
-    if freq_hz.ndim != 1 or freq_hz.shape != density.shape or len(freq_hz) < 3:
-        raise ValueError("the baseband sweep needs at least 3 points of frequency and density")
+    freq_hz, density = paired(freq_hz, density, "frequency", 3)
     if np.any(np.diff(freq_hz) <= 0) or freq_hz[0] <= 0 or np.any(density <= 0):
         raise ValueError("the baseband sweep needs rising positive frequencies and positive densities")
     band = (freq_hz >= FLOOR_BAND_HZ[0]) & (freq_hz <= FLOOR_BAND_HZ[1])
