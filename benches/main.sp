@@ -45,20 +45,66 @@ acal [d_clk_ref d_rst_n d_start d_long
 + d_target1 d_target0 d_div64 d_res3 d_res2 d_res1 d_res0]
 + [d_band3 d_band2 d_band1 d_band0
 + d_bank14 d_bank13 d_bank12 d_bank11 d_bank10 d_bank9 d_bank8 d_bank7 d_bank6 d_bank5 d_bank4 d_bank3 d_bank2 d_bank1 d_bank0
-+ d_trim3 d_trim2 d_trim1 d_trim0 d_frz d_done] waltz_cal
++ d_trim3 d_trim2 d_trim1 d_trim0 d_frz d_done
++ d_bankoff14 d_bankoff13 d_bankoff12 d_bankoff11 d_bankoff10 d_bankoff9 d_bankoff8 d_bankoff7 d_bankoff6 d_bankoff5 d_bankoff4 d_bankoff3 d_bankoff2 d_bankoff1 d_bankoff0 d_tune3 d_tune2 d_tune1 d_tune0] waltz_cal
 .model waltz_cal d_cosim simulation="$ROOT/build/cosim/waltz_cal_cosim.so" delay=100p
 
 abridge_out [d_band3 d_band2 d_band1 d_band0
 + d_bank14 d_bank13 d_bank12 d_bank11 d_bank10 d_bank9 d_bank8 d_bank7 d_bank6 d_bank5 d_bank4 d_bank3 d_bank2 d_bank1 d_bank0
-+ d_trim3 d_trim2 d_trim1 d_trim0 d_frz d_done]
++ d_trim3 d_trim2 d_trim1 d_trim0 d_frz d_done
++ d_bankoff14 d_bankoff13 d_bankoff12 d_bankoff11 d_bankoff10 d_bankoff9 d_bankoff8 d_bankoff7 d_bankoff6 d_bankoff5 d_bankoff4 d_bankoff3 d_bankoff2 d_bankoff1 d_bankoff0 d_tune3 d_tune2 d_tune1 d_tune0]
 + [band3 band2 band1 band0
-+ bank_on14 bank_on13 bank_on12 bank_on11 bank_on10 bank_on9 bank_on8 bank_on7 bank_on6 bank_on5 bank_on4 bank_on3 bank_on2 bank_on1 bank_on0
-+ park3 park2 park1 park0 frz done] to_vddd
++ dbank_on14 dbank_on13 dbank_on12 dbank_on11 dbank_on10 dbank_on9 dbank_on8 dbank_on7 dbank_on6 dbank_on5 dbank_on4 dbank_on3 dbank_on2 dbank_on1 dbank_on0
++ dpark3 dpark2 dpark1 dpark0 dfrz done
++ dbank_off14 dbank_off13 dbank_off12 dbank_off11 dbank_off10 dbank_off9 dbank_off8 dbank_off7 dbank_off6 dbank_off5 dbank_off4 dbank_off3 dbank_off2 dbank_off1 dbank_off0
++ dparkb3 dparkb2 dparkb1 dparkb0] to_vddd
 .model to_vddd dac_bridge out_low=0 out_high={vddd} t_rise=50p t_fall=50p
+
+* the logic's drivers and wiring to the circuit's pins, as in the VCO fixture
+rbank_on14 dbank_on14 bank_on14 200
+rbank_on13 dbank_on13 bank_on13 200
+rbank_on12 dbank_on12 bank_on12 200
+rbank_on11 dbank_on11 bank_on11 200
+rbank_on10 dbank_on10 bank_on10 200
+rbank_on9 dbank_on9 bank_on9 200
+rbank_on8 dbank_on8 bank_on8 200
+rbank_on7 dbank_on7 bank_on7 200
+rbank_on6 dbank_on6 bank_on6 200
+rbank_on5 dbank_on5 bank_on5 200
+rbank_on4 dbank_on4 bank_on4 200
+rbank_on3 dbank_on3 bank_on3 200
+rbank_on2 dbank_on2 bank_on2 200
+rbank_on1 dbank_on1 bank_on1 200
+rbank_on0 dbank_on0 bank_on0 200
+rpark3 dpark3 park3 200
+rpark2 dpark2 park2 200
+rpark1 dpark1 park1 200
+rpark0 dpark0 park0 200
+rfrz dfrz frz 200
+rbank_off14 dbank_off14 bank_off14 200
+rbank_off13 dbank_off13 bank_off13 200
+rbank_off12 dbank_off12 bank_off12 200
+rbank_off11 dbank_off11 bank_off11 200
+rbank_off10 dbank_off10 bank_off10 200
+rbank_off9 dbank_off9 bank_off9 200
+rbank_off8 dbank_off8 bank_off8 200
+rbank_off7 dbank_off7 bank_off7 200
+rbank_off6 dbank_off6 bank_off6 200
+rbank_off5 dbank_off5 bank_off5 200
+rbank_off4 dbank_off4 bank_off4 200
+rbank_off3 dbank_off3 bank_off3 200
+rbank_off2 dbank_off2 bank_off2 200
+rbank_off1 dbank_off1 bank_off1 200
+rbank_off0 dbank_off0 bank_off0 200
+rparkb3 dparkb3 parkb3 200
+rparkb2 dparkb2 parkb2 200
+rparkb1 dparkb1 parkb1 200
+rparkb0 dparkb0 parkb0 200
 
 * the circuit
 xdut vcc vpre vddd en vtune bank_on0 bank_on1 bank_on2 bank_on3 bank_on4 bank_on5 bank_on6 bank_on7 bank_on8 bank_on9 bank_on10 bank_on11 bank_on12 bank_on13 bank_on14
-+ park0 park1 park2 park3 frz outp outn div64 res0 res1 res2 res3 0 waltz_tank
++ bank_off0 bank_off1 bank_off2 bank_off3 bank_off4 bank_off5 bank_off6 bank_off7 bank_off8 bank_off9 bank_off10 bank_off11 bank_off12 bank_off13 bank_off14
++ park0 park1 park2 park3 parkb0 parkb1 parkb2 parkb3 frz outp outn div64 res0 res1 res2 res3 0 waltz_tank
 rlp outp 0 50
 rln outn 0 50
 
@@ -81,7 +127,14 @@ cres0 res0 0 3f
 .control
 set num_threads=1
 save xdut.bp xdut.bn done frz band3 band2 band1 band0 vcc vpre vddd vcc#branch vpre#branch vddd#branch start
-option method=trap reltol=1e-3
++ bank_on0 bank_on1 bank_on2 bank_on3 bank_on4 bank_on5 bank_on6 bank_on7 bank_on8 bank_on9 bank_on10 bank_on11 bank_on12 bank_on13 bank_on14
++ bank_off0 bank_off1 bank_off2 bank_off3 bank_off4 bank_off5 bank_off6 bank_off7 bank_off8 bank_off9 bank_off10 bank_off11 bank_off12 bank_off13 bank_off14
++ park0 park1 park2 park3 parkb0 parkb1 parkb2 parkb3
+* Gear order 2: trapezoidal integration stopped on 'timestep too small' at the
+* end of a logic edge in every run. In the VCO fixture at band 15 Gear read the
+* VCO about 0.45 % lower than trapezoidal at this step, so the margin below may
+* carry a bias of that order.
+option method=gear maxord=2 reltol=1e-3 klu
 tran 1p 389n 0 1p
 
 let vd = v(xdut.bp) - v(xdut.bn)
@@ -91,6 +144,21 @@ meas tran b3 find v(band3) at=357n
 meas tran b2 find v(band2) at=357n
 meas tran b1 find v(band1) at=357n
 meas tran b0 find v(band0) at=357n
+
+* The lines that reach the circuit agree with the band bits: band lines of bank_on
+* high, the rest of bank_off high, and each park bit opposite its complement.
+let on_lines = (v(bank_on0) gt 0.6) + (v(bank_on1) gt 0.6) + (v(bank_on2) gt 0.6) + (v(bank_on3) gt 0.6) + (v(bank_on4) gt 0.6)
+let on_lines = on_lines + (v(bank_on5) gt 0.6) + (v(bank_on6) gt 0.6) + (v(bank_on7) gt 0.6) + (v(bank_on8) gt 0.6) + (v(bank_on9) gt 0.6)
+let on_lines = on_lines + (v(bank_on10) gt 0.6) + (v(bank_on11) gt 0.6) + (v(bank_on12) gt 0.6) + (v(bank_on13) gt 0.6) + (v(bank_on14) gt 0.6)
+let off_lines = (v(bank_off0) gt 0.6) + (v(bank_off1) gt 0.6) + (v(bank_off2) gt 0.6) + (v(bank_off3) gt 0.6) + (v(bank_off4) gt 0.6)
+let off_lines = off_lines + (v(bank_off5) gt 0.6) + (v(bank_off6) gt 0.6) + (v(bank_off7) gt 0.6) + (v(bank_off8) gt 0.6) + (v(bank_off9) gt 0.6)
+let off_lines = off_lines + (v(bank_off10) gt 0.6) + (v(bank_off11) gt 0.6) + (v(bank_off12) gt 0.6) + (v(bank_off13) gt 0.6) + (v(bank_off14) gt 0.6)
+let park_lines = (v(park0) gt 0.6) + (v(park1) gt 0.6) + (v(park2) gt 0.6) + (v(park3) gt 0.6)
+let parkb_lines = (v(parkb0) gt 0.6) + (v(parkb1) gt 0.6) + (v(parkb2) gt 0.6) + (v(parkb3) gt 0.6)
+meas tran n_on find on_lines at=357n
+meas tran n_off find off_lines at=357n
+meas tran n_park find park_lines at=357n
+meas tran n_parkb find parkb_lines at=357n
 meas tran tmid1 when vd=0 rise=1 td=357n
 meas tran tmid2 when vd=0 rise=81 td=357n
 meas tran tlow1 when vd=0 rise=1 td=371n
@@ -108,6 +176,10 @@ end
 
 let half = 0.6
 let band_picked = 8*(b3 gt half) + 4*(b2 gt half) + 2*(b1 gt half) + (b0 gt half)
+if (n_on ne band_picked) or (n_off ne 15 - band_picked) or (n_park + n_parkb ne 4)
+  echo "main: logic lines disagree with band $&band_picked: $&n_on bank_on, $&n_off bank_off, $&n_park park, $&n_parkb parkb"
+  quit 1
+end
 let f_mid_ghz = 80/(tmid2-tmid1)/1e9
 let f_low_ghz = 80/(tlow2-tlow1)/1e9
 let f_high_ghz = 80/(thigh2-thigh1)/1e9

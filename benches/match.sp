@@ -1,152 +1,173 @@
 * match: band nearest 26.0 GHz under mismatch, its edges and the output
 
-.param band=8 vt=0.75 enable=1 ten=10n
+.param band=8 enable=1 ten=10n
+.param vt=0.75 vt1={vt} vt2={vt} vt3={vt} vt4={vt} tstep=1 hold=1
 .include vco_fixture.sp
 
 * small start kick, as thermal noise would give
-.ic v(bp)=1.45 v(bn)=1.35
+.ic v(bp)=1.42 v(bn)=1.32
 
 .control
 set num_threads=1
 save bp bn outp outn vcore#branch
 
-* search state, made before the first run so that it outlives every plot
+* From band 8 the search walks on measured frequency at 0.75 V towards
+* 26.0 GHz until the frequency crosses it, and picks the nearer of the last two
+* bands. A reading is the frequency over 0.45 ns after 1.55 ns, and counts only
+* if it agrees within 25 MHz with the 0.45 ns before it.
 let target = 26e9
-let measured = vector(16)*0
-let centre = vector(16)*0
-let swing_p = vector(16)*0
-let swing_n = vector(16)*0
-let current = vector(16)*0
-let code = 0
-let bit = 8
+let code = 8
+let direction = 0
+let previous_code = -1
+let previous_f = 0
 let pick = -1
-let trial = 0
-let vnow = 0.75
-let f_low = 0
-let f_high = 0
+let pick_f = 0
+let pick_outp = 0
+let pick_outn = 0
+let pick_current = 0
+let previous_outp = 0
+let previous_outn = 0
+let previous_current = 0
 let runs = 0
 let failed = 0
-let finished = 0
-
-* Successive approximation finds the highest code still at or above the
-* target (frequency falls as the code rises), then the nearer of that code and
-* the next one is picked and run at both ends of the tuning range.
+let f_low = 0
+let f_high = 0
 while runs lt 8
-  if bit ge 1
-    let trial = code + bit
-    let vnow = 0.75
-  else
-    if measured[code] eq 0
-      let trial = code
-      let vnow = 0.75
-    else
-      let step_up = 0
-      if code lt 15
-        if measured[code+1] eq 0
-          let step_up = 1
-        end
-      end
-      if step_up eq 1
-        let trial = code + 1
-        let vnow = 0.75
-      else
-        if pick lt 0
-          let pick = code
-          if code lt 15
-            if abs(centre[code+1] - target) lt abs(centre[code] - target)
-              let pick = code + 1
-            end
-          end
-        end
-        let trial = pick
-        if f_low eq 0
-          let vnow = 0.3
-        else
-          if f_high eq 0
-            let vnow = 1.2
-          else
-            let finished = 1
-            break
-          end
-        end
-      end
-    end
-  end
-
-  set b = "$&trial"
-  set v = "$&vnow"
+  set b = "$&code"
   alterparam band=$b
-  alterparam vt=$v
+  alterparam vt=0.75
+  alterparam tstep=1
+  alterparam hold=1
   reset
-
-  * reset restores the deck's options, so the main bench's integration is set
-  * after it: trapezoidal at reltol 1e-3 reads within 0.1 % of Gear at 1e-4
-  option method=trap reltol=1e-3
-  tran 0.5p 2.6n 0 1p
+  option method=trap reltol=1e-3 klu
+  tran 1p 2n 0 1p
   let runs = runs + 1
-
-  * zeros stand for measures that did not run
   let vd = v(bp)-v(bn)
-  let tfirst = 0
-  let tlast = 0
-  let outp_pp = 0
-  let outn_pp = 0
-  meas tran tfirst when vd=0 rise=1 td=1.9n
-  meas tran tlast when vd=0 rise=11 td=1.9n
-  meas tran outp_pp pp v(outp) from=2.0n to=2.6n
-  meas tran outn_pp pp v(outn) from=2.0n to=2.6n
-  meas tran icore avg vcore#branch from=2.0n to=2.6n
-  if tfirst le 0 or tlast le tfirst or outp_pp le 0 or outn_pp le 0
-    echo "match_failed $b $v"
+  let ta1 = -1
+  let ta8 = -1
+  let tb1 = -1
+  let tb8 = -1
+  let outp_pp = -1
+  let outn_pp = -1
+  let icore = 1
+  meas tran ta1 when vd=0 rise=1 from=1.1n
+  meas tran ta8 when vd=0 rise=8 from=1.1n
+  meas tran tb1 when vd=0 rise=1 from=1.55n
+  meas tran tb8 when vd=0 rise=8 from=1.55n
+  meas tran outp_pp pp v(outp) from=1.55n to=2n
+  meas tran outn_pp pp v(outn) from=1.55n to=2n
+  meas tran icore avg vcore#branch from=1.55n to=2n
+  if (ta1 le 0) or (ta8 le ta1) or (tb1 le 0) or (tb8 le tb1) or (outp_pp le 0) or (outn_pp le 0) or (icore ge 0)
+    echo "match_failed $b 0.75"
     let failed = 1
     break
   end
-  let fosc = 10/(tlast-tfirst)
-  echo "match_point $b $v $&fosc $&outp_pp $&outn_pp $&icore"
-
-  if vnow eq 0.75
-    let measured[trial] = 1
-    let centre[trial] = fosc
-    let swing_p[trial] = outp_pp
-    let swing_n[trial] = outn_pp
-    let current[trial] = -icore
-  else
-    if vnow lt 0.75
-      let f_low = fosc
-    else
-      let f_high = fosc
-    end
+  let fa = 7/(ta8-ta1)
+  let fnow = 7/(tb8-tb1)
+  echo "match_point $b 0.75 $&fnow $&outp_pp $&outn_pp $&icore"
+  if abs(fa - fnow) gt 25e6
+    echo "match_unsettled $b 0.75 $&fa $&fnow"
+    let failed = 1
+    break
   end
 
-  if bit ge 1
-    if fosc ge target
-      let code = trial
+  let step = 1 - 2*(fnow lt target)
+  if direction eq 0
+    let direction = step
+  end
+  if step ne direction
+    let pick = code
+    let pick_f = fnow
+    let pick_outp = outp_pp
+    let pick_outn = outn_pp
+    let pick_current = -icore
+    if abs(previous_f - target) lt abs(fnow - target)
+      let pick = previous_code
+      let pick_f = previous_f
+      let pick_outp = previous_outp
+      let pick_outn = previous_outn
+      let pick_current = previous_current
     end
-    if bit eq 1
-      let bit = 0
-    else
-      let bit = bit/2
-    end
+    break
+  end
+  let previous_code = code
+  let previous_f = fnow
+  let previous_outp = outp_pp
+  let previous_outn = outn_pp
+  let previous_current = -icore
+  let code = code + direction
+  if (code lt 0) or (code gt 15)
+    let pick = previous_code
+    let pick_f = previous_f
+    let pick_outp = previous_outp
+    let pick_outn = previous_outn
+    let pick_current = previous_current
+    break
   end
 end
 
-* figures only from a search that finished
-if finished eq 1 and failed eq 0
+* edges of the picked band: 0.3 V from start-up, then a step to 1.2 V read 1.6 ns later
+if (failed eq 0) and (pick ge 0)
+  set b = "$&pick"
+  alterparam band=$b
+  alterparam vt=0.3
+  alterparam vt1=1.2
+  alterparam vt2=1.2
+  alterparam vt3=1.2
+  alterparam vt4=1.2
+  alterparam tstep=2.5n
+  alterparam hold=1.5n
+  reset
+  option method=trap reltol=1e-3 klu
+  tran 1p 5n 0 1p
+  let runs = runs + 1
+  let vd = v(bp)-v(bn)
+  let ta1 = -1
+  let ta8 = -1
+  let tb1 = -1
+  let tb8 = -1
+  meas tran ta1 when vd=0 rise=1 from=1.6n
+  meas tran ta8 when vd=0 rise=8 from=1.6n
+  meas tran tb1 when vd=0 rise=1 from=2.05n
+  meas tran tb8 when vd=0 rise=8 from=2.05n
+  if (ta1 gt 0) and (ta8 gt ta1) and (tb1 gt 0) and (tb8 gt tb1)
+    if abs(7/(ta8-ta1) - 7/(tb8-tb1)) lt 25e6
+      let f_low = 7/(tb8-tb1)
+    end
+  end
+  let ta1 = -1
+  let ta8 = -1
+  let tb1 = -1
+  let tb8 = -1
+  meas tran ta1 when vd=0 rise=1 from=4.1n
+  meas tran ta8 when vd=0 rise=8 from=4.1n
+  meas tran tb1 when vd=0 rise=1 from=4.55n
+  meas tran tb8 when vd=0 rise=8 from=4.55n
+  if (ta1 gt 0) and (ta8 gt ta1) and (tb1 gt 0) and (tb8 gt tb1)
+    if abs(7/(ta8-ta1) - 7/(tb8-tb1)) lt 25e6
+      let f_high = 7/(tb8-tb1)
+    end
+  end
+  echo "match_edges $b $&f_low $&f_high"
+end
+
+* figures only from a search that finished with settled readings
+if (failed eq 0) and (pick ge 0) and (f_low gt 0) and (f_high gt 0)
   let hold_margin_mhz = (target - f_low)/1e6
   if (f_high - target)/1e6 lt hold_margin_mhz
     let hold_margin_mhz = (f_high - target)/1e6
   end
-  let swing_min = swing_p[pick]
-  if swing_n[pick] lt swing_min
-    let swing_min = swing_n[pick]
+  let swing_min = pick_outp
+  if pick_outn lt swing_min
+    let swing_min = pick_outn
   end
   let pout_min_dbm = 10*log10((swing_min/2)^2/(2*50)/1e-3)
   let band_picked = pick
-  let core_current_ma = current[pick]*1e3
-  let centre_ghz = centre[pick]/1e9
+  let core_current_ma = pick_current*1e3
+  let centre_ghz = pick_f/1e9
   print hold_margin_mhz pout_min_dbm band_picked core_current_ma centre_ghz
 else
-  echo "match: no figures, the search did not finish after $&runs runs"
+  echo "match: no figures, the search did not finish with settled readings after $&runs runs"
 end
 .endc
 

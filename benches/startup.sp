@@ -1,6 +1,7 @@
 * startup: lowest band, enable edge, started by seeded tank noise
 
-.param band=15 vt=0.75 enable=0 ten=0.5n
+.param band=15 enable=0 ten=0.5n
+.param vt=0.3 vt1=0.3 vt2=0.3 vt3=0.3 vt4=0.3 tstep=1 hold=1
 .param tsample=1p sigma=0
 .csparam ten_s={ten} tsample_s={tsample}
 .include vco_fixture.sp
@@ -24,9 +25,11 @@ echo "tank_noise_sigma_ua = $&tank_noise_sigma_ua"
 alterparam sigma=$&tank_sigma
 reset
 
-* enable edge and growth
+* enable edge and growth; trapezoidal integration adds no numerical damping to
+* the growing envelope
+option method=trap reltol=1e-3
 save bp bn vcore#branch
-tran 0.25p 10n 0 0.5p
+tran 0.25p 6n 0 0.5p
 rusage time
 let vd = v(bp)-v(bn)
 let avd = abs(vd)
@@ -38,11 +41,11 @@ let vd_min = 1
 let vd_max_early = -1
 let vd_min_early = 1
 let icore = 1
-meas tran vd_max max vd from=9n to=10n
-meas tran vd_min min vd from=9n to=10n
-meas tran vd_max_early max vd from=8n to=9n
-meas tran vd_min_early min vd from=8n to=9n
-meas tran icore avg vcore#branch from=9n to=10n
+meas tran vd_max max vd from=5n to=6n
+meas tran vd_min min vd from=5n to=6n
+meas tran vd_max_early max vd from=4n to=5n
+meas tran vd_min_early min vd from=4n to=5n
+meas tran icore avg vcore#branch from=5n to=6n
 let amplitude = (vd_max - vd_min)/2
 let settle = abs((vd_max_early - vd_min_early)/2 - amplitude)/amplitude
 let level = 0.9*amplitude
@@ -59,7 +62,7 @@ if (t90 gt 0) and (icore lt 0)
   echo "core_current_ma = $&core_current_ma"
   echo "final_amplitude_v = $&amplitude"
 else
-  echo "startup: no settled oscillation (amplitude $&amplitude V, change over the last 2 ns $&settle)"
+  echo "startup: no settled oscillation (amplitude $&amplitude V, change between the last two ns $&settle)"
 end
 .endc
 

@@ -1,44 +1,316 @@
-* tune: every band at five tuning voltages, buffer into 50 ohm, prescaler input as load
+* tune: every band at five tuning voltages, read once the oscillation has settled
 
-.param band=0 vt=0.75 enable=1 ten=10n
+.param band=0 enable=1 ten=10n
+.param vt=0.3 vt1=0.4 vt2=0.75 vt3=1.1 vt4=1.2 tstep=2.5n hold=2n
 .include vco_fixture.sp
 
+* ngspice checks the npn13G2 against the card's vce_max and vbe_max
+.option warn=1 maxwarns=200
+
 * small start kick, as thermal noise would give
-.ic v(bp)=1.45 v(bn)=1.35
+.ic v(bp)=1.42 v(bn)=1.32
 
 .control
 set num_threads=1
-save bp bn outp outn vcore#branch
+save bp bn outp outn vtune vcore#branch
++ xvar.xmainh.gp xvar.xmainh.gn xvar.xmainl.gp xvar.xmainl.gn
++ xvar.xtrim0h.gp xvar.xtrim0h.gn xvar.xtrim0l.gp xvar.xtrim0l.gn
++ xvar.xtrim1h.gp xvar.xtrim1h.gn xvar.xtrim1l.gp xvar.xtrim1l.gn
++ xvar.xtrim2h.gp xvar.xtrim2h.gn xvar.xtrim2l.gp xvar.xtrim2l.gn
++ xvar.xtrim3h.gp xvar.xtrim3h.gn xvar.xtrim3l.gp xvar.xtrim3l.gn
++ xvar.tune0 xvar.tune1 xvar.tune2 xvar.tune3
++ on0 on1 on2 on3 on4 on5 on6 on7 on8 on9 on10 on11 on12 on13 on14
++ xbank.xu0.a xbank.xu1.a xbank.xu2.a xbank.xu3.a xbank.xu4.a xbank.xu5.a xbank.xu6.a xbank.xu7.a
++ xbank.xu8.a xbank.xu9.a xbank.xu10.a xbank.xu11.a xbank.xu12.a xbank.xu13.a xbank.xu14.a
++ xbank.xu0.b xbank.xu1.b xbank.xu2.b xbank.xu3.b xbank.xu4.b xbank.xu5.b xbank.xu6.b xbank.xu7.b
++ xbank.xu8.b xbank.xu9.b xbank.xu10.b xbank.xu11.b xbank.xu12.b xbank.xu13.b xbank.xu14.b
+
+* One run a band: start-up at 0.3 V, then steps to 0.4, 0.75, 1.1 and 1.2 V,
+* 2 ns apart. Each point is read over the last 0.9 ns of its hold, in two halves, and
+* counts only if frequency and swing agree between them (settled). A band with
+* an unsettled point runs once more with holds 2.5 times as long; the post step
+* takes the last line of each point.
 foreach b 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  foreach v 0.3 0.4 0.75 1.1 1.2
+  foreach stretch 1 2.5
+    let hold_s = $stretch*2e-9
+    let first_s = $stretch*2.5e-9
+    let tend = first_s + 4*hold_s
     alterparam band=$b
-    alterparam vt=$v
+    alterparam tstep=$&first_s
+    alterparam hold=$&hold_s
     reset
 
-    * reset restores the deck's options, so the main bench's integration is set
-    * after it: trapezoidal at reltol 1e-3 reads within 0.1 % of Gear at 1e-4.
-    * The run ends 50 ps past the last window, because one point once stopped on
-    * 'timestep too small' at the very end of the run.
-    option method=trap reltol=1e-3
-    tran 0.5p 2.65n 0 1p
+    * reset restores the deck's options, so the integration is set after it;
+    * trapezoidal at a 1 ps step reads 0.23 % below a 0.1 ps reference, the same
+    * in every bench
+    option method=trap reltol=1e-3 klu
+    tran 1p $&tend 0 1p
+    rusage time
     let vd = v(bp)-v(bn)
 
-    * markers, so that a measure that did not run leaves no point
-    let tfirst = -1
-    let tlast = -1
-    let outp_pp = -1
-    let outn_pp = -1
-    let icore = 1
-    meas tran tfirst when vd=0 rise=1 td=1.9n
-    meas tran tlast when vd=0 rise=11 td=1.9n
-    meas tran outp_pp pp v(outp) from=2.0n to=2.6n
-    meas tran outn_pp pp v(outn) from=2.0n to=2.6n
-    meas tran icore avg vcore#branch from=2.0n to=2.6n
-    if (tfirst gt 0) and (tlast gt tfirst) and (outp_pp gt 0) and (outn_pp gt 0) and (icore lt 0)
-      let fosc = 10/(tlast-tfirst)
-      echo "tune_point $b $v $&fosc $&outp_pp $&outn_pp $&icore"
-    else
-      echo "tune_missing $b $v"
+    let unsettled = 0
+    let k = 0
+    let var_max = 0
+    let bank_max = 0
+    foreach v 0.3 0.4 0.75 1.1 1.2
+      let t_end = first_s + k*hold_s
+      let a0 = t_end - 0.9n
+      let b0 = t_end - 0.45n
+      let k = k + 1
+
+      * markers, so that a measure that did not run leaves no point
+      let ta1 = -1
+      let ta8 = -1
+      let tb1 = -1
+      let tb8 = -1
+      let vda = -1
+      let vdb = -1
+      let outp_pp = -1
+      let outn_pp = -1
+      let icore = 1
+      meas tran ta1 when vd=0 rise=1 from=$&a0
+      meas tran ta8 when vd=0 rise=8 from=$&a0
+      meas tran tb1 when vd=0 rise=1 from=$&b0
+      meas tran tb8 when vd=0 rise=8 from=$&b0
+      meas tran vda pp vd from=$&a0 to=$&b0
+      meas tran vdb pp vd from=$&b0 to=$&t_end
+      meas tran outp_pp pp v(outp) from=$&b0 to=$&t_end
+      meas tran outn_pp pp v(outn) from=$&b0 to=$&t_end
+      meas tran icore avg vcore#branch from=$&b0 to=$&t_end
+      * Gate-to-terminal voltages of the lv devices of the tank while the point
+      * is read; ngspice does not check the PSP devices itself. The 50 ps steps
+      * of the bench's tuning source kick the gates, which no loop filter does.
+      let d = abs(v(xvar.xmainh.gp))
+      meas tran m max d from=$&a0 to=$&t_end
+      let var_max = var_max + (m - var_max)*(m gt var_max)
+      let d = abs(v(xvar.xmainh.gp)-v(vtune))
+      meas tran m max d from=$&a0 to=$&t_end
+      let var_max = var_max + (m - var_max)*(m gt var_max)
+      let d = abs(v(xvar.xmainh.gn))
+      meas tran m max d from=$&a0 to=$&t_end
+      let var_max = var_max + (m - var_max)*(m gt var_max)
+      let d = abs(v(xvar.xmainh.gn)-v(vtune))
+      meas tran m max d from=$&a0 to=$&t_end
+      let var_max = var_max + (m - var_max)*(m gt var_max)
+      let d = abs(v(xvar.xmainl.gp))
+      meas tran m max d from=$&a0 to=$&t_end
+      let var_max = var_max + (m - var_max)*(m gt var_max)
+      let d = abs(v(xvar.xmainl.gp)-v(vtune))
+      meas tran m max d from=$&a0 to=$&t_end
+      let var_max = var_max + (m - var_max)*(m gt var_max)
+      let d = abs(v(xvar.xmainl.gn))
+      meas tran m max d from=$&a0 to=$&t_end
+      let var_max = var_max + (m - var_max)*(m gt var_max)
+      let d = abs(v(xvar.xmainl.gn)-v(vtune))
+      meas tran m max d from=$&a0 to=$&t_end
+      let var_max = var_max + (m - var_max)*(m gt var_max)
+      let d = abs(v(xvar.xtrim0h.gp))
+      meas tran m max d from=$&a0 to=$&t_end
+      let var_max = var_max + (m - var_max)*(m gt var_max)
+      let d = abs(v(xvar.xtrim0h.gp)-v(xvar.tune0))
+      meas tran m max d from=$&a0 to=$&t_end
+      let var_max = var_max + (m - var_max)*(m gt var_max)
+      let d = abs(v(xvar.xtrim0h.gn))
+      meas tran m max d from=$&a0 to=$&t_end
+      let var_max = var_max + (m - var_max)*(m gt var_max)
+      let d = abs(v(xvar.xtrim0h.gn)-v(xvar.tune0))
+      meas tran m max d from=$&a0 to=$&t_end
+      let var_max = var_max + (m - var_max)*(m gt var_max)
+      let d = abs(v(xvar.xtrim0l.gp))
+      meas tran m max d from=$&a0 to=$&t_end
+      let var_max = var_max + (m - var_max)*(m gt var_max)
+      let d = abs(v(xvar.xtrim0l.gp)-v(xvar.tune0))
+      meas tran m max d from=$&a0 to=$&t_end
+      let var_max = var_max + (m - var_max)*(m gt var_max)
+      let d = abs(v(xvar.xtrim0l.gn))
+      meas tran m max d from=$&a0 to=$&t_end
+      let var_max = var_max + (m - var_max)*(m gt var_max)
+      let d = abs(v(xvar.xtrim0l.gn)-v(xvar.tune0))
+      meas tran m max d from=$&a0 to=$&t_end
+      let var_max = var_max + (m - var_max)*(m gt var_max)
+      let d = abs(v(xvar.xtrim1h.gp))
+      meas tran m max d from=$&a0 to=$&t_end
+      let var_max = var_max + (m - var_max)*(m gt var_max)
+      let d = abs(v(xvar.xtrim1h.gp)-v(xvar.tune1))
+      meas tran m max d from=$&a0 to=$&t_end
+      let var_max = var_max + (m - var_max)*(m gt var_max)
+      let d = abs(v(xvar.xtrim1h.gn))
+      meas tran m max d from=$&a0 to=$&t_end
+      let var_max = var_max + (m - var_max)*(m gt var_max)
+      let d = abs(v(xvar.xtrim1h.gn)-v(xvar.tune1))
+      meas tran m max d from=$&a0 to=$&t_end
+      let var_max = var_max + (m - var_max)*(m gt var_max)
+      let d = abs(v(xvar.xtrim1l.gp))
+      meas tran m max d from=$&a0 to=$&t_end
+      let var_max = var_max + (m - var_max)*(m gt var_max)
+      let d = abs(v(xvar.xtrim1l.gp)-v(xvar.tune1))
+      meas tran m max d from=$&a0 to=$&t_end
+      let var_max = var_max + (m - var_max)*(m gt var_max)
+      let d = abs(v(xvar.xtrim1l.gn))
+      meas tran m max d from=$&a0 to=$&t_end
+      let var_max = var_max + (m - var_max)*(m gt var_max)
+      let d = abs(v(xvar.xtrim1l.gn)-v(xvar.tune1))
+      meas tran m max d from=$&a0 to=$&t_end
+      let var_max = var_max + (m - var_max)*(m gt var_max)
+      let d = abs(v(xvar.xtrim2h.gp))
+      meas tran m max d from=$&a0 to=$&t_end
+      let var_max = var_max + (m - var_max)*(m gt var_max)
+      let d = abs(v(xvar.xtrim2h.gp)-v(xvar.tune2))
+      meas tran m max d from=$&a0 to=$&t_end
+      let var_max = var_max + (m - var_max)*(m gt var_max)
+      let d = abs(v(xvar.xtrim2h.gn))
+      meas tran m max d from=$&a0 to=$&t_end
+      let var_max = var_max + (m - var_max)*(m gt var_max)
+      let d = abs(v(xvar.xtrim2h.gn)-v(xvar.tune2))
+      meas tran m max d from=$&a0 to=$&t_end
+      let var_max = var_max + (m - var_max)*(m gt var_max)
+      let d = abs(v(xvar.xtrim2l.gp))
+      meas tran m max d from=$&a0 to=$&t_end
+      let var_max = var_max + (m - var_max)*(m gt var_max)
+      let d = abs(v(xvar.xtrim2l.gp)-v(xvar.tune2))
+      meas tran m max d from=$&a0 to=$&t_end
+      let var_max = var_max + (m - var_max)*(m gt var_max)
+      let d = abs(v(xvar.xtrim2l.gn))
+      meas tran m max d from=$&a0 to=$&t_end
+      let var_max = var_max + (m - var_max)*(m gt var_max)
+      let d = abs(v(xvar.xtrim2l.gn)-v(xvar.tune2))
+      meas tran m max d from=$&a0 to=$&t_end
+      let var_max = var_max + (m - var_max)*(m gt var_max)
+      let d = abs(v(xvar.xtrim3h.gp))
+      meas tran m max d from=$&a0 to=$&t_end
+      let var_max = var_max + (m - var_max)*(m gt var_max)
+      let d = abs(v(xvar.xtrim3h.gp)-v(xvar.tune3))
+      meas tran m max d from=$&a0 to=$&t_end
+      let var_max = var_max + (m - var_max)*(m gt var_max)
+      let d = abs(v(xvar.xtrim3h.gn))
+      meas tran m max d from=$&a0 to=$&t_end
+      let var_max = var_max + (m - var_max)*(m gt var_max)
+      let d = abs(v(xvar.xtrim3h.gn)-v(xvar.tune3))
+      meas tran m max d from=$&a0 to=$&t_end
+      let var_max = var_max + (m - var_max)*(m gt var_max)
+      let d = abs(v(xvar.xtrim3l.gp))
+      meas tran m max d from=$&a0 to=$&t_end
+      let var_max = var_max + (m - var_max)*(m gt var_max)
+      let d = abs(v(xvar.xtrim3l.gp)-v(xvar.tune3))
+      meas tran m max d from=$&a0 to=$&t_end
+      let var_max = var_max + (m - var_max)*(m gt var_max)
+      let d = abs(v(xvar.xtrim3l.gn))
+      meas tran m max d from=$&a0 to=$&t_end
+      let var_max = var_max + (m - var_max)*(m gt var_max)
+      let d = abs(v(xvar.xtrim3l.gn)-v(xvar.tune3))
+      meas tran m max d from=$&a0 to=$&t_end
+      let var_max = var_max + (m - var_max)*(m gt var_max)
+          let d = abs(v(on0)-v(xbank.xu0.a))
+      meas tran m max d from=$&a0 to=$&t_end
+      let bank_max = bank_max + (m - bank_max)*(m gt bank_max)
+      let d = abs(v(on0)-v(xbank.xu0.b))
+      meas tran m max d from=$&a0 to=$&t_end
+      let bank_max = bank_max + (m - bank_max)*(m gt bank_max)
+      let d = abs(v(on1)-v(xbank.xu1.a))
+      meas tran m max d from=$&a0 to=$&t_end
+      let bank_max = bank_max + (m - bank_max)*(m gt bank_max)
+      let d = abs(v(on1)-v(xbank.xu1.b))
+      meas tran m max d from=$&a0 to=$&t_end
+      let bank_max = bank_max + (m - bank_max)*(m gt bank_max)
+      let d = abs(v(on2)-v(xbank.xu2.a))
+      meas tran m max d from=$&a0 to=$&t_end
+      let bank_max = bank_max + (m - bank_max)*(m gt bank_max)
+      let d = abs(v(on2)-v(xbank.xu2.b))
+      meas tran m max d from=$&a0 to=$&t_end
+      let bank_max = bank_max + (m - bank_max)*(m gt bank_max)
+      let d = abs(v(on3)-v(xbank.xu3.a))
+      meas tran m max d from=$&a0 to=$&t_end
+      let bank_max = bank_max + (m - bank_max)*(m gt bank_max)
+      let d = abs(v(on3)-v(xbank.xu3.b))
+      meas tran m max d from=$&a0 to=$&t_end
+      let bank_max = bank_max + (m - bank_max)*(m gt bank_max)
+      let d = abs(v(on4)-v(xbank.xu4.a))
+      meas tran m max d from=$&a0 to=$&t_end
+      let bank_max = bank_max + (m - bank_max)*(m gt bank_max)
+      let d = abs(v(on4)-v(xbank.xu4.b))
+      meas tran m max d from=$&a0 to=$&t_end
+      let bank_max = bank_max + (m - bank_max)*(m gt bank_max)
+      let d = abs(v(on5)-v(xbank.xu5.a))
+      meas tran m max d from=$&a0 to=$&t_end
+      let bank_max = bank_max + (m - bank_max)*(m gt bank_max)
+      let d = abs(v(on5)-v(xbank.xu5.b))
+      meas tran m max d from=$&a0 to=$&t_end
+      let bank_max = bank_max + (m - bank_max)*(m gt bank_max)
+      let d = abs(v(on6)-v(xbank.xu6.a))
+      meas tran m max d from=$&a0 to=$&t_end
+      let bank_max = bank_max + (m - bank_max)*(m gt bank_max)
+      let d = abs(v(on6)-v(xbank.xu6.b))
+      meas tran m max d from=$&a0 to=$&t_end
+      let bank_max = bank_max + (m - bank_max)*(m gt bank_max)
+      let d = abs(v(on7)-v(xbank.xu7.a))
+      meas tran m max d from=$&a0 to=$&t_end
+      let bank_max = bank_max + (m - bank_max)*(m gt bank_max)
+      let d = abs(v(on7)-v(xbank.xu7.b))
+      meas tran m max d from=$&a0 to=$&t_end
+      let bank_max = bank_max + (m - bank_max)*(m gt bank_max)
+      let d = abs(v(on8)-v(xbank.xu8.a))
+      meas tran m max d from=$&a0 to=$&t_end
+      let bank_max = bank_max + (m - bank_max)*(m gt bank_max)
+      let d = abs(v(on8)-v(xbank.xu8.b))
+      meas tran m max d from=$&a0 to=$&t_end
+      let bank_max = bank_max + (m - bank_max)*(m gt bank_max)
+      let d = abs(v(on9)-v(xbank.xu9.a))
+      meas tran m max d from=$&a0 to=$&t_end
+      let bank_max = bank_max + (m - bank_max)*(m gt bank_max)
+      let d = abs(v(on9)-v(xbank.xu9.b))
+      meas tran m max d from=$&a0 to=$&t_end
+      let bank_max = bank_max + (m - bank_max)*(m gt bank_max)
+      let d = abs(v(on10)-v(xbank.xu10.a))
+      meas tran m max d from=$&a0 to=$&t_end
+      let bank_max = bank_max + (m - bank_max)*(m gt bank_max)
+      let d = abs(v(on10)-v(xbank.xu10.b))
+      meas tran m max d from=$&a0 to=$&t_end
+      let bank_max = bank_max + (m - bank_max)*(m gt bank_max)
+      let d = abs(v(on11)-v(xbank.xu11.a))
+      meas tran m max d from=$&a0 to=$&t_end
+      let bank_max = bank_max + (m - bank_max)*(m gt bank_max)
+      let d = abs(v(on11)-v(xbank.xu11.b))
+      meas tran m max d from=$&a0 to=$&t_end
+      let bank_max = bank_max + (m - bank_max)*(m gt bank_max)
+      let d = abs(v(on12)-v(xbank.xu12.a))
+      meas tran m max d from=$&a0 to=$&t_end
+      let bank_max = bank_max + (m - bank_max)*(m gt bank_max)
+      let d = abs(v(on12)-v(xbank.xu12.b))
+      meas tran m max d from=$&a0 to=$&t_end
+      let bank_max = bank_max + (m - bank_max)*(m gt bank_max)
+      let d = abs(v(on13)-v(xbank.xu13.a))
+      meas tran m max d from=$&a0 to=$&t_end
+      let bank_max = bank_max + (m - bank_max)*(m gt bank_max)
+      let d = abs(v(on13)-v(xbank.xu13.b))
+      meas tran m max d from=$&a0 to=$&t_end
+      let bank_max = bank_max + (m - bank_max)*(m gt bank_max)
+      let d = abs(v(on14)-v(xbank.xu14.a))
+      meas tran m max d from=$&a0 to=$&t_end
+      let bank_max = bank_max + (m - bank_max)*(m gt bank_max)
+      let d = abs(v(on14)-v(xbank.xu14.b))
+      meas tran m max d from=$&a0 to=$&t_end
+      let bank_max = bank_max + (m - bank_max)*(m gt bank_max)
+
+      if (ta1 gt 0) and (ta8 gt ta1) and (tb1 gt 0) and (tb8 gt tb1) and (vdb gt 0.05) and (outp_pp gt 0) and (outn_pp gt 0) and (icore lt 0)
+        let fa = 7/(ta8-ta1)
+        let fosc = 7/(tb8-tb1)
+        if (abs(fa-fosc) lt 25e6) and (abs(vda-vdb) lt 0.03*vdb)
+          echo "tune_point $b $v $&fosc $&outp_pp $&outn_pp $&icore $&vdb"
+        else
+          let unsettled = 1
+          echo "tune_unsettled $b $v $&fa $&fosc $&vda $&vdb"
+        end
+      else
+        let unsettled = 1
+        echo "tune_missing $b $v"
+      end
+    end
+
+    echo "lv_gate_v varactor_band$b $&var_max"
+    echo "lv_gate_v bank_band$b $&bank_max"
+
+    if unsettled eq 0
+      break
     end
   end
 end

@@ -1,45 +1,54 @@
-* Thermometer bank of 15 graded MIM units with differential switches
+* Thermometer bank of 15 graded MIM units across the emitters
 
-* One unit: MIM to each side, floating NMOS switch between them. The switch
-* nodes are biased through rppd from the inverted control, so they sit at 0 V
-* when on and at vddd when off, which reverse-biases the junctions.
-.subckt bank_unit bp bn on vddd gnd side=5.36u wsw=28.70u nf=12
-.param finger={wsw/nf}
-xcp bp a cap_cmim w={side} l={side}
-xcn bn b cap_cmim w={side} l={side}
+* One unit: MIM to each emitter and a floating NMOS switch between them. The
+* logic drives the gate (on) and, through an rppd divider, the switch nodes
+* (off), so the nodes sit at 0 V when on and at vddd/2 when off. Half of vddd
+* still reverse-biases the junctions through the swing, and keeps the off switch
+* inside the lv oxide limit with its gate at 0 V and 0.4 V of swing on its nodes.
+.subckt bank_unit ep en on off gnd side=6u wsw=29u nf=12
+xcp ep a cap_cmim w={side} l={side}
+xcn en b cap_cmim w={side} l={side}
 
-* switch: about 0.8 um per fF of MIM, on/off ratio near 3, Q near 13 at 26 GHz
+* switch: 0.53 um per fF of MIM, on/off ratio near 4, Q near 10 at 26 GHz
 xsw a on b gnd sg13_lv_nmos w={wsw} l=0.13u ng={nf} as={wsw*0.29u} ad={wsw*0.29u} ps={2*wsw+2*nf*0.29u} pd={2*wsw+2*nf*0.29u}
 
-* bias from the inverted control
 xra a off gnd rppd w=0.5u l=20u b=0
+xrag a gnd gnd rppd w=0.5u l=20u b=0
 xrb b off gnd rppd w=0.5u l=20u b=0
-xmp off on vddd vddd sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
-xmn off on gnd gnd sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u
+xrbg b gnd gnd rppd w=0.5u l=20u b=0
 .ends bank_unit
 
-.subckt cap_bank bp bn bank_on0 bank_on1 bank_on2 bank_on3 bank_on4 bank_on5 bank_on6 bank_on7 bank_on8 bank_on9 bank_on10 bank_on11 bank_on12 bank_on13 bank_on14 vddd gnd
+.subckt cap_bank ep en bank_on0 bank_on1 bank_on2 bank_on3 bank_on4 bank_on5 bank_on6 bank_on7
++ bank_on8 bank_on9 bank_on10 bank_on11 bank_on12 bank_on13 bank_on14
++ bank_off0 bank_off1 bank_off2 bank_off3 bank_off4 bank_off5 bank_off6 bank_off7
++ bank_off8 bank_off9 bank_off10 bank_off11 bank_off12 bank_off13 bank_off14 gnd
 
-* units graded so that every band step is close to 0.44 GHz with a 64 pH half coil;
-* the step per farad grows as f^3, so unit i is sized from the tank C of bands i and i+1
-xu0 bp bn bank_on0 vddd gnd bank_unit side=4.42u wsw=23.36u nf=10
-xu1 bp bn bank_on1 vddd gnd bank_unit side=4.51u wsw=24.44u nf=10
-xu2 bp bn bank_on2 vddd gnd bank_unit side=4.62u wsw=25.62u nf=10
-xu3 bp bn bank_on3 vddd gnd bank_unit side=4.73u wsw=26.91u nf=12
-xu4 bp bn bank_on4 vddd gnd bank_unit side=4.85u wsw=28.20u nf=12
-xu5 bp bn bank_on5 vddd gnd bank_unit side=4.97u wsw=29.57u nf=12
-xu6 bp bn bank_on6 vddd gnd bank_unit side=5.09u wsw=31.14u nf=12
-xu7 bp bn bank_on7 vddd gnd bank_unit side=5.22u wsw=32.72u nf=14
-xu8 bp bn bank_on8 vddd gnd bank_unit side=5.36u wsw=34.44u nf=14
-xu9 bp bn bank_on9 vddd gnd bank_unit side=5.49u wsw=36.31u nf=16
-xu10 bp bn bank_on10 vddd gnd bank_unit side=5.64u wsw=38.21u nf=16
-xu11 bp bn bank_on11 vddd gnd bank_unit side=5.80u wsw=40.37u nf=16
-xu12 bp bn bank_on12 vddd gnd bank_unit side=5.96u wsw=42.52u nf=18
-xu13 bp bn bank_on13 vddd gnd bank_unit side=6.12u wsw=45.03u nf=18
-xu14 bp bn bank_on14 vddd gnd bank_unit side=6.31u wsw=47.58u nf=20
+* Unit i takes the tank from the centre of band i to band i + 1, about 0.39 GHz
+* lower. The step per farad of emitter capacitance falls from band 0 to band 15,
+* so the units grow from 59 to 171 fF a side. Where a tail segment turns on as
+* well (units 3, 7, 10 and 13), the larger swing and diffusion capacitance of
+* the core add to the step, 40 to 70 MHz at tt and up to 190 MHz at highf_cold,
+* more for the larger segments; those units are cut to 45 to 62 % of the
+* grading. Unit 14 is cut to 85 %, because band 15 holds its lower half against
+* that step too.
+xu0 ep en bank_on0 bank_off0 gnd bank_unit side=6.25u wsw=31.3u nf=14
+xu1 ep en bank_on1 bank_off1 gnd bank_unit side=6.44u wsw=33.2u nf=14
+xu2 ep en bank_on2 bank_off2 gnd bank_unit side=6.73u wsw=36.2u nf=16
+xu3 ep en bank_on3 bank_off3 gnd bank_unit side=5.61u wsw=25.1u nf=10
+xu4 ep en bank_on4 bank_off4 gnd bank_unit side=7.17u wsw=41.0u nf=18
+xu5 ep en bank_on5 bank_off5 gnd bank_unit side=7.41u wsw=43.8u nf=18
+xu6 ep en bank_on6 bank_off6 gnd bank_unit side=7.65u wsw=46.8u nf=20
+xu7 ep en bank_on7 bank_off7 gnd bank_unit side=6.46u wsw=33.4u nf=14
+xu8 ep en bank_on8 bank_off8 gnd bank_unit side=8.32u wsw=55.5u nf=22
+xu9 ep en bank_on9 bank_off9 gnd bank_unit side=8.63u wsw=59.5u nf=24
+xu10 ep en bank_on10 bank_off10 gnd bank_unit side=6.62u wsw=35.0u nf=14
+xu11 ep en bank_on11 bank_off11 gnd bank_unit side=9.43u wsw=71.2u nf=28
+xu12 ep en bank_on12 bank_off12 gnd bank_unit side=9.85u wsw=77.5u nf=32
+xu13 ep en bank_on13 bank_off13 gnd bank_unit side=7.05u wsw=39.8u nf=16
+xu14 ep en bank_on14 bank_off14 gnd bank_unit side=10.10u wsw=81.8u nf=34
 
 * estimated wire loads along the bank
-xwbp bp gnd cparasitic c=8f
-xwbn bn gnd cparasitic c=8f
+xwep ep gnd cparasitic c=12f
+xwen en gnd cparasitic c=12f
 
 .ends cap_bank

@@ -26,8 +26,13 @@ xrs2 vpre sn gnd rppd w=1u l={lload} b=0
 * followers shift the outputs down one Vbe to the clock level of the next stage
 xf1 vpre sp qp gnd npn13G2 Nx=1
 xf2 vpre sn qn gnd npn13G2 Nx=1
-xfs1 qp nbias gnd gnd npn13G2 Nx={nfollow}   ; 0.5 mA after stage 1, else 0.25 mA
-xfs2 qn nbias gnd gnd npn13G2 Nx={nfollow}
+
+* Each sink sits under a diode-connected npn, so neither device sees more than
+* about 1.1 V across it. Alone the sink saw vpre - Vbe, 1.86 V at ff_hot.
+xfd1 qp qp fp gnd npn13G2 Nx={nfollow}
+xfd2 qn qn fn gnd npn13G2 Nx={nfollow}
+xfs1 fp nbias gnd gnd npn13G2 Nx={nfollow}   ; 0.5 mA after stage 1, else 0.25 mA
+xfs2 fn nbias gnd gnd npn13G2 Nx={nfollow}
 
 * wire loads
 xw1 mp gnd cparasitic c=2f

@@ -2,9 +2,7 @@
 .subckt pre_bias vpre gnd nbias
 
 * reference current 0.5 mA, 0.25 mA per Nx of every tail
-xr1 vpre r1 gnd rppd w=1u l=4u b=0
-xr2 r1 r2 gnd rppd w=1u l=4u b=0
-xr3 r2 nbias gnd rppd w=1u l=4u b=0
+xr1 vpre nbias gnd rppd w=1u l=12u b=0
 xq1 nbias nbias gnd gnd npn13G2 Nx=2
 
 xw1 nbias gnd cparasitic c=5f

@@ -1,73 +1,66 @@
-* Inversion-mode MOS varactor with four parkable trim sections
+* Inversion-mode MOS varactor across the emitters, with four parkable trim sections
 
-* One section: an sg13_lv pair whose gates are AC-coupled to the tank through
-* MIM caps, so the span follows the MIM corner like the bank step does.
-.subckt varactor_section bp bn tune vg gnd wv=4u nf=4 side=5.7u
-xcp bp gp cap_cmim w={side} l={side}
-xcn bn gn cap_cmim w={side} l={side}
+* One section: an sg13_lv pair whose gates are AC-coupled to the emitters through
+* MIM caps, so the span follows the MIM corner like the bank step does. Each MIM
+* is about half the gate's largest capacitance, so the gate sees at most 0.56 of
+* the emitter swing; that leaves room under the lv oxide limit for the 0.45 V
+* spread of the two gate biases which keeps the tuning curve linear.
+.subckt varactor_section ep en tune vg gnd wv=31u nf=30 side=8.25u
+xcp ep gp cap_cmim w={side} l={side}
+xcn en gn cap_cmim w={side} l={side}
 xmp tune gp tune gnd sg13_lv_nmos w={wv} l=0.25u ng={nf} as={wv*0.29u} ad={wv*0.29u} ps={2*wv+2*nf*0.29u} pd={2*wv+2*nf*0.29u}
 xmn tune gn tune gnd sg13_lv_nmos w={wv} l=0.25u ng={nf} as={wv*0.29u} ad={wv*0.29u} ps={2*wv+2*nf*0.29u} pd={2*wv+2*nf*0.29u}
 
-* gate bias, 40 kohm each so the bias path keeps Q above 40
-xrp gp vg gnd rppd w=0.5u l=80u b=0
-xrn gn vg gnd rppd w=0.5u l=80u b=0
+* gate bias, 1 kohm each: the gate settles in about 0.6 ns after a vtune step or
+* start-up, and add 1.6 % to the tank's loss at band 15 (core bench, tt)
+xrp gp vg gnd rppd w=0.5u l=2u b=0
+xrn gn vg gnd rppd w=0.5u l=2u b=0
 .ends varactor_section
 
-* Transmission gate from vtune or from the park level onto a section
-.subckt varactor_park tune vtune vmid park vddd gnd
-xinvp parkb park vddd vddd sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
-xinvn parkb park gnd gnd sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u
-xan tune parkb vtune gnd sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
-xap tune park vtune vddd sg13_lv_pmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
-xpn tune park vmid gnd sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
-xpp tune parkb vmid vddd sg13_lv_pmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
+* Transmission gate from vtune or from the park level onto a section; the
+* logic gives both polarities of the park bit. About 500 ohm at mid-rail, so
+* that a 1.0-unit trim's tune node (about 0.4 pF of channel and junction)
+* follows vtune in about 0.2 ns, faster than the gates' own 1 kohm bias; at
+* 1 and 2 um the gate's 2 kohm made the trims the slowest part of a vtune step.
+.subckt varactor_park tune vtune vpark park parkb vddd gnd
+xan tune parkb vtune gnd sg13_lv_nmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u
+xap tune park vtune vddd sg13_lv_pmos w=8u l=0.13u as=2.32p ad=2.32p ps=16.58u pd=16.58u
+xpn tune park vpark gnd sg13_lv_nmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u
+xpp tune parkb vpark vddd sg13_lv_pmos w=8u l=0.13u as=2.32p ad=2.32p ps=16.58u pd=16.58u
 .ends varactor_park
 
-.subckt varactor bp bn vtune park0 park1 park2 park3 vcc vddd gnd
+* A unit is one section on vgh and one on vgl, of wv=62u, nf=60, side=8.25u; the
+* park levels were chosen so that every band's span stays within 11 % of 0.85 GHz.
+.subckt varactor ep en vtune park0 park1 park2 park3 parkb0 parkb1 parkb2 parkb3 vcc vddd gnd
 
-* park level vmid, near vcc/2, from 1 kohm rppd units
-xrt1 vcc t1 gnd rppd w=1u l=4u b=0
-xrt2 t1 vmid gnd rppd w=1u l=4u b=0
-xrb1 vmid b1 gnd rppd w=1u l=4u b=0
-xrb2 b1 gnd gnd rppd w=1u l=4u b=0
-xcmid vmid gnd cap_cmim w=20u l=20u
+* gate bias, tracking the varactor's Vth
+xbias vcc gnd vgh vgl var_bias
 
-* Vth-tracking gate bias: a diode replica sits on vmid like the varactor
-* channel at mid-tune, and the divider below it gives the two gate biases,
-* the full replica Vgs (vgr) and half of it (g4), around a centre near vmid
-xrr1 vcc vgr gnd rppd w=1u l=4u b=0
-xrep vgr vgr vmid gnd sg13_lv_nmos w=2u l=0.25u as=0.58p ad=0.58p ps=4.58u pd=4.58u
-xrg1 vgr g1 gnd rppd w=1u l=4u b=0
-xrg2 g1 vg gnd rppd w=1u l=4u b=0
-xrg3 vg g3 gnd rppd w=1u l=4u b=0
-xrg4 g3 g4 gnd rppd w=1u l=4u b=0
-xrg5 g4 g5 gnd rppd w=1u l=4u b=0
-xrg6 g5 g6 gnd rppd w=1u l=4u b=0
-xrg7 g6 g7 gnd rppd w=1u l=4u b=0
-xrg8 g7 vmid gnd rppd w=1u l=4u b=0
-xcvgh vgr gnd cap_cmim w=20u l=20u
-xcvgl g4 gnd cap_cmim w=20u l=20u
+* park level, vcc/2
+xrt vcc vpark gnd rppd w=1u l=4u b=0
+xrb vpark gnd gnd rppd w=1u l=4u b=0
+xcpark vpark gnd cap_cmim w=20u l=20u
 
-* Halves of the varactor sit on the two gate biases, a quarter of the replica
-* Vgs above and below the three-quarter tap, which spreads the C-V over the tuning window and keeps KVCO
-* from peaking at mid-tune.
+* main, 2.0 units, always on vtune: the span of bands 0 to 3
+xmainh ep en vtune vgh gnd varactor_section wv=124u nf=120 side=11.7u
+xmainl ep en vtune vgl gnd varactor_section wv=124u nf=120 side=11.7u
 
-* main section, always on vtune: span of the highest bands
-xmainh bp bn vtune vgr gnd varactor_section wv=15.5u nf=15 side=11.3u
-xmainl bp bn vtune g4 gnd varactor_section wv=15.5u nf=15 side=11.3u
-
-* trim sections, parked in the upper bands so KVCO does not grow as f^3
-xtrim0 bp bn tune0 vgr gnd varactor_section wv=8.4u nf=7 side=8.3u
-xtrim1 bp bn tune1 g4 gnd varactor_section wv=8.4u nf=7 side=8.3u
-xtrim2 bp bn tune2 vgr gnd varactor_section wv=8.4u nf=7 side=8.3u
-xtrim3 bp bn tune3 g4 gnd varactor_section wv=8.4u nf=7 side=8.3u
-xpark0 tune0 vtune vmid park0 vddd gnd varactor_park
-xpark1 tune1 vtune vmid park1 vddd gnd varactor_park
-xpark2 tune2 vtune vmid park2 vddd gnd varactor_park
-xpark3 tune3 vtune vmid park3 vddd gnd varactor_park
+* trims: 1.0 and 1.0 units (parked down to band 13 and 10), 0.7 (band 7), 0.6 (band 3)
+xtrim0h ep en tune0 vgh gnd varactor_section wv=62u nf=60 side=8.25u
+xtrim0l ep en tune0 vgl gnd varactor_section wv=62u nf=60 side=8.25u
+xtrim1h ep en tune1 vgh gnd varactor_section wv=62u nf=60 side=8.25u
+xtrim1l ep en tune1 vgl gnd varactor_section wv=62u nf=60 side=8.25u
+xtrim2h ep en tune2 vgh gnd varactor_section wv=43.4u nf=42 side=6.9u
+xtrim2l ep en tune2 vgl gnd varactor_section wv=43.4u nf=42 side=6.9u
+xtrim3h ep en tune3 vgh gnd varactor_section wv=37.2u nf=36 side=6.4u
+xtrim3l ep en tune3 vgl gnd varactor_section wv=37.2u nf=36 side=6.4u
+xpark0 tune0 vtune vpark park0 parkb0 vddd gnd varactor_park
+xpark1 tune1 vtune vpark park1 parkb1 vddd gnd varactor_park
+xpark2 tune2 vtune vpark park2 parkb2 vddd gnd varactor_park
+xpark3 tune3 vtune vpark park3 parkb3 vddd gnd varactor_park
 
 * estimated wire loads
-xwbp bp gnd cparasitic c=4f
-xwbn bn gnd cparasitic c=4f
+xwep ep gnd cparasitic c=6f
+xwen en gnd cparasitic c=6f
 
 .ends varactor

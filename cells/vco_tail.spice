@@ -1,37 +1,88 @@
-* Degenerated npn tail mirrored from an npn reference, with enable
+* VCO tail and coil centre-tap bias, supply-independent, with no switch in the tail
 
-.subckt vco_tail vcc en tail vbias gnd
+* The tail base is a Vbe multiplier fed by a PTAT current from a self-biased loop,
+* so the degeneration carries Vbe(qm)/6 (CTAT) plus VT ln(density ratio) (PTAT),
+* about 87 mV, and only the rppd and HBT corners move the current.
 
-* reference: 0.75 mA through two 1 kohm rppd units in parallel
-xrr1 vcc nref gnd rppd w=1u l=4u b=0
-xrr2 vcc nref gnd rppd w=1u l=4u b=0
-xqref nref nref eref gnd npn13G2 Nx=1
-xreref eref sref gnd rppd w=2u l=0.5u b=0
-xmref sref en gnd gnd sg13_lv_nmos w=10u l=0.13u ng=4 as=2.9p ad=2.9p ps=22.3u pd=22.3u
-xcref nref gnd cap_cmim w=12u l=12u
+.subckt vco_tail vcc en tail vbias park0 park1 park2 park3 gnd
 
-* tail: three Nx=10 devices, 30 times the reference, 7.5 mA each (0.75 mA per Nx)
-* degeneration about 60 mV: little headroom is left at ss_cold
-xqt1 tail nref et1 gnd npn13G2 Nx=10
-xqt2 tail nref et2 gnd npn13G2 Nx=10
-xqt3 tail nref et3 gnd npn13G2 Nx=10
-xret1 et1 st gnd rppd w=16u l=0.5u b=0
-xret2 et2 st gnd rppd w=16u l=0.5u b=0
-xret3 et3 st gnd rppd w=16u l=0.5u b=0
-xmt1 st en gnd gnd sg13_lv_nmos w=100u l=0.13u ng=40 as=29p ad=29p ps=223u pd=223u
-xmt2 st en gnd gnd sg13_lv_nmos w=100u l=0.13u ng=40 as=29p ad=29p ps=223u pd=223u
-xmt3 st en gnd gnd sg13_lv_nmos w=100u l=0.13u ng=40 as=29p ad=29p ps=223u pd=223u
+* PTAT loop, always on: q1 (Nx=1) diode at x fed by mp2, q2 (Nx=8) with r1,
+* I0 = VT ln8 / r1, about 0.25 mA a branch
+xmp1 g1 g1 vcc vcc sg13_lv_pmos w=40u l=2u ng=8 as=11.6p ad=11.6p ps=84.6u pd=84.6u
+xmp2 x g1 vcc vcc sg13_lv_pmos w=40u l=2u ng=8 as=11.6p ad=11.6p ps=84.6u pd=84.6u
+xq1 x x gnd gnd npn13G2 Nx=1
+xq2 g1 x e2 gnd npn13G2 Nx=8
+xr1 e2 gnd gnd rppd w=1u l=8u b=0 m=10
 
-* base bias for the coil centre tap: 12/13 of vcc from the same unit
-xrb1 vcc vbias gnd rppd w=1u l=4u b=0
-xrb2 vcc vbias gnd rppd w=1u l=4u b=0
-xrd1 vbias d1 gnd rppd w=1u l=4u b=0
-xrd2 d1 d2 gnd rppd w=1u l=4u b=0
-xrd3 d2 d3 gnd rppd w=1u l=4u b=0
-xrd4 d3 d4 gnd rppd w=1u l=4u b=0
-xrd5 d4 d5 gnd rppd w=1u l=4u b=0
-xrd6 d5 gnd gnd rppd w=1u l=4u b=0
-xcb1 vbias gnd cap_cmim w=30u l=30u
-xcb2 vbias gnd cap_cmim w=30u l=30u
+* start-up: qs conducts into g1 only while x sits below the Vbe of qd
+xrs vcc sd gnd rppd w=1u l=8u b=0
+xqd sd sd gnd gnd npn13G2 Nx=8
+xqs g1 sd x gnd npn13G2 Nx=1
+
+* gate filter and the output device, four loop units, about 1 mA; cf sits on
+* ground so that g3 starts low and turns the pmos on as vcc comes up
+xrf g1 g3 gnd rppd w=1u l=8u b=9
+xcf1 g3 gnd cap_cmim w=60u l=60u
+xcf2 g3 gnd cap_cmim w=60u l=60u
+xmp3 b g3 vcc vcc sg13_lv_pmos w=160u l=2u ng=32 as=46.4p ad=46.4p ps=339u pd=339u
+
+* Vbe multiplier at the tail base: v(b) = Vbe(qm) * (1 + 1/6)
+xqm b bm gnd gnd npn13G2 Nx=2
+xra b bm gnd rppd w=1u l=8u b=0 m=6
+xrb bm gnd gnd rppd w=1u l=8u b=0
+
+* enable: an inverter on vcc and an nmos shunt that grounds the tail base while
+* en is low; off, and so silent, while en is high
+xmip enb en vcc vcc sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+xmin enb en gnd gnd sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
+xmen b enb gnd gnd sg13_lv_nmos w=10u l=0.13u ng=2 as=2.9p ad=2.9p ps=21.2u pd=21.2u
+
+* tail: an always-on Nx=10 device at about 9.5 mA, the current of bands 0 to 3,
+* over rppd degeneration; no switch in any emitter
+xqt tail b et gnd npn13G2 Nx=10
+xrt et gnd gnd rppd w=11.5u l=1u b=0 m=3
+
+* Four segments of 6, 5.5, 4.5 and 3.5 mA (segment 3 turns on first), one for
+* each trim section that is not parked, so the current grows from band 0 to
+* band 15 with the tank's loss and the swing varies less across bands. A parked
+* bit opens the pmos from the tail base and grounds the segment's base; the pmos
+* carries only base current, and nothing switches in an emitter.
+xqs0 tail s0 es0 gnd npn13G2 Nx=6
+xrs0 es0 gnd gnd rppd w=24.1u l=1u b=0
+xps0 b park0 s0 vcc sg13_lv_pmos w=10u l=0.13u ng=2 as=2.9p ad=2.9p ps=21.2u pd=21.2u
+xns0 s0 park0 gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+xqs1 tail s1 es1 gnd npn13G2 Nx=6
+xrs1 es1 gnd gnd rppd w=22.1u l=1u b=0
+xps1 b park1 s1 vcc sg13_lv_pmos w=10u l=0.13u ng=2 as=2.9p ad=2.9p ps=21.2u pd=21.2u
+xns1 s1 park1 gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+xqs2 tail s2 es2 gnd npn13G2 Nx=5
+xrs2 es2 gnd gnd rppd w=18.1u l=1u b=0
+xps2 b park2 s2 vcc sg13_lv_pmos w=10u l=0.13u ng=2 as=2.9p ad=2.9p ps=21.2u pd=21.2u
+xns2 s2 park2 gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+xqs3 tail s3 es3 gnd npn13G2 Nx=4
+xrs3 es3 gnd gnd rppd w=14.1u l=1u b=0
+xps3 b park3 s3 vcc sg13_lv_pmos w=10u l=0.13u ng=2 as=2.9p ad=2.9p ps=21.2u pd=21.2u
+xns3 s3 park3 gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+
+* trickle, about 20 uA while en is low: the pair's emitters (and the 3 pF C_T
+* of the core) then sit within 0.2 V of their running level, so the tail does
+* not have to pull that charge out of vbias when it turns on
+xrtk tail gnd gnd rppd w=1u l=8u b=19
+
+* Coil centre tap, vcc * 10/11 (about vcc - 0.13 V): a 0.7 V base swing then
+* forward-biases the pair's base-collector junction by at most 0.57 V, and the tail
+* keeps about 0.34 V at ss_cold. A divider of the same unit, because a transistor
+* source here raised the tail node's noise at 1 MHz threefold.
+xrx vcc vctap gnd rppd w=1u l=8u b=0 m=10
+xrbot vctap gnd gnd rppd w=1u l=8u b=0
+xcb1 vctap gnd cap_cmim w=60u l=60u
+xcb2 vctap gnd cap_cmim w=60u l=60u
+xcb3 vctap gnd cap_cmim w=60u l=60u
+xcb4 vctap gnd cap_cmim w=60u l=60u
+
+* About 20 ohm between the decoupled tap and the coil: invisible to the
+* differential mode, whose centre tap is a virtual ground, it leaves the common
+* mode of the tank without a resonance, so the pair cannot oscillate in common mode
+xrcm vctap vbias gnd rppd w=10u l=0.6u b=0
 
 .ends vco_tail

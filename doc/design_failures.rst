@@ -64,16 +64,16 @@ frequency error of the looser tolerance.
 Varactor gate settling after a vtune step
 -----------------------------------------
 
-The varactor gates are fed through 40 kohm, so after a vtune step the gates
-relax with a time constant near 9 ns and the frequency drifts meanwhile. The main
-bench reads the frequency 10 ns after each step, which leaves a few tens of
-MHz of error (pending: a lower feed resistance costs Q).
+The varactor gates were fed through 40 kohm, so after a vtune step the gates
+relaxed with a time constant near 9 ns and the frequency drifted meanwhile.
+The feed is now 1.5 kohm (see the tuning-node note below).
 
 Trapezoidal integration stopping on 'timestep too small'
 --------------------------------------------------------
 
-Trapezoidal integration at reltol 1e-3 reads the oscillator within 0.1 % of
-Gear at 1e-4 in a quarter of the time, where Gear at 1e-3 reads 0.6 % low. It
+Trapezoidal integration at reltol 1e-3 runs the oscillator in a quarter of
+the time of Gear at 1e-4. A later check against 0.1 ps references (below)
+shows that it reads 0.23 % low at a 1 ps step. It
 stopped twice on 'timestep too small', once at the enable breakpoint of the
 fixture (ss_cold, band 3) and once at the last time point of a tune run (tt,
 band 2). The enable edge of the tune and match benches was moved past the end of
@@ -82,3 +82,258 @@ still stops this way at 240 ns at ss_cold and at lowf_hot (a clock edge during
 the fourth window), so the calibration at those two corners has no figure yet
 (pending). Gear, which does not stop there, would take about 80 minutes a corner
 and read the frequency 0.6 % low at the same tolerance.
+
+Tuning on the bases capped the core
+-----------------------------------
+
+The first cut hung the varactor and bank on the bases, beside the coil. Its
+feedback capacitors (C_T 294 fF, 600 fF on each emitter) were then a fixed
+network, about a fifth of the tank at band 15, and a common-collector Colpitts
+gives at most about omega C_s / 2 of negative conductance per side. Band 15
+barely started at tt and not at ss_cold or lowf_hot. The varactor and the
+bank now sit across the emitters, so they are the feedback capacitance
+(see the band plan).
+
+Common-mode resonance of the emitter-tuned tank
+-----------------------------------------------
+
+With the tuning across the emitters, the common mode sees almost no emitter
+capacitance, and an AC probe with a common-mode test current found a
+resonance near 30 GHz with -31 mS a side (band 15, vtune 0.3 V, tuning node on
+an ideal source). The coil's centre tap is a virtual ground for the
+differential mode only, so a 20 ohm rppd between the decoupled tap and the
+coil damps the common mode and leaves the oscillation alone. The core bench
+now counts common-mode resonances with negative conductance from 1 to 200 GHz.
+
+Band 0 driven to 1 V a side
+---------------------------
+
+With 22.6 mA in the core, band 0 swung 4.1 V peak to peak across the tank,
+about 1 V a side, and read 1.3 GHz below its small-signal resonance. The tank's
+parallel resistance at band 0 is about twice that at band 15 (5.0 against
+11.2 mS of loss at tt), while band 15 needs the full current for its margin.
+The tail now adds a segment for each trim section that is not parked, from
+9.6 mA at bands 0 to 3 to 29.8 mA at bands 14 and 15.
+
+Varactor gates and bank switches past 1.6 V
+-------------------------------------------
+
+In the emitter position the tuning devices see the emitter swing, 0.54 V a
+side at band 0 in that run. The varactor gates reached 1.69 V against the
+lv gate-to-bulk limit of 1.6 V (1.93 V during start-up), and an off bank
+switch reached 1.63 V between its gate (0 V) and its node (vddd plus the
+swing). The bank's off nodes now sit at vddd/2 through a divider, and each
+varactor coupling MIM is about half the gate's largest capacitance, so the
+gate sees at most about 0.6 of the emitter swing.
+
+Narrow C-V after the gate swing was cut
+---------------------------------------
+
+With less swing on the gates the large-signal C-V no longer spread over the
+window: band 0 moved 0.8 GHz between 0.4 and 1.1 V and hardly at all outside,
+which put KVCO at 1.28 GHz/V. The two gate biases are now 0.4 V apart. A step
+made by the replica current through a resistor is PTAT and moved the
+small-signal centre by 90 mV between ss_cold and ff_hot, so the two levels
+are now two replicas on two taps of the temperature-flat level, and the
+centre stays within 11 mV at tt, ss_cold and ff_hot (varbias bench).
+
+Tuning node too slow for the settle test
+----------------------------------------
+
+The tune bench's first settle test rejected most points after a vtune step:
+the frequency still moved 43 to 109 MHz across the read window. The 1 kohm
+source charged about 0.5 pF of varactor channel, and the 3 kohm gate bias
+relaxed the gates. The fixture now drives vtune from 100 ohm (a loop filter
+puts its shunt capacitor at this pin), and the gate bias is 1.5 kohm, at the
+cost of about 4 % of the tank's Q.
+
+Fixed capacitance of the larger varactor
+----------------------------------------
+
+Doubling the varactor twice for the smaller gate swing pulled every band down
+by about 1.8 GHz (band 0 from 28.4 to 26.6 GHz at tt). The fixed emitter MIM
+was removed, the coil went from 41.5 to 38 pH and the bank units grew by 12 %.
+
+Trapezoidal frequency warping
+-----------------------------
+
+At band 6, 0.75 V, tt, one settled point read 26.031 GHz with the benches'
+integration (trapezoidal, reltol 1e-3, 1 ps step), 26.091 GHz with
+trapezoidal at reltol 1e-4 and 0.1 ps, and 26.088 GHz with Gear at the same
+fine settings. The 0.23 % is the warping of the trapezoidal rule,
+(omega h)^2 / 12 at a 1 ps step. Every bench uses the same setting, so the
+calibration and the band table agree with each other; absolute frequencies
+of the schematic read about 60 MHz low.
+
+Follower sinks of the prescaler past vce_max
+--------------------------------------------
+
+Each CML follower sink carried the whole drop from its output to ground, up to
+1.86 V at ff_hot against the card's 1.6 V. A diode-connected npn13G2 under each
+sink takes one Vbe, and the sinks keep about 0.35 V at ss_cold.
+
+Prescaler ratio read off its first edges
+----------------------------------------
+
+Starting the chain near a div64 edge gave ratios of 63.88 to 63.91: a stage
+that has held its state since the start toggles about 8 ps late the first
+time, and the first edge of the div64 converter about 2 ps late. The bench now
+starts the chain from state 47, so every stage toggles once before the first
+measured edge.
+
+Vector state lost between analyses
+----------------------------------
+
+In ngspice's control language, a vector made after an analysis belongs to
+that analysis's plot and is gone once the next analysis runs, so the pnoise
+search lost its vtune steps. Every search state is now made before the first
+run.
+
+Core margin at the wcs corners (three attempts)
+-----------------------------------------------
+
+The project row asks the tank at band 15, vtune 0.3 V, to show a net negative
+conductance at least twice its loss with the core off. All figures are from
+the core bench (AC probe) unless noted.
+
+1. Three Nx=8 a side at 12 mA (AC probe of the half circuit with an ideal
+   tail, tt): 18.3 mS against 10.95 mS of loss, 1.67.
+2. Four Nx=8 a side at 15 mA (band 15), the present design: 2.15 at tt, 2.54 at
+   ff_hot, 3.29 at highf_cold, 1.50 at ss_cold and 1.14 at lowf_hot.
+3. The band-15 segment of the tail doubled (35.5 mA at tt): 2.43 at tt, 1.70
+   at ss_cold, 1.34 at lowf_hot. Not kept, since it raises the swing and the
+   varactor gate voltage at bands 14 and 15.
+
+At lowf_hot the loss with the core off is 13.8 mS differential: 7.6 mS from
+the coil, about 3.5 mS from the bank switches (tripling their width takes off
+2.7 mS but lowers the bank's on/off ratio below what the coverage needs), 0.3
+mS from the varactor's gate bias, the rest from the varactor channel and the
+loads. The core can give at most omega C_s / 2 a side, about 41 mS
+differential at 21 GHz, and a net ratio of 2 needs three times the loss, 41.4
+mS. The row is therefore out of reach at this loss whatever the current, and
+only a lower-loss bank or varactor can move it. Start-up itself meets its row
+at ss_cold (1.39 ns at band 15 from seeded noise, startup bench).
+
+Amplitude loop, first cut
+-------------------------
+
+The tank swing is the tail current times the tank's parallel resistance, and
+both fall at the wcs corners: the swing at the tune points ran from 0.21 V a
+side (lowf_hot) to 0.86 V (highf_cold). A first amplitude loop was built and
+run at all five corners in its own bench, and not kept:
+
+- Two AC-coupled npn detectors share an emitter node with a reference device
+  whose base sits a share of a Vbe above them, and the reference device's
+  collector drives a sink on the tail's reference (an 8:1 mirror fed by 5 mA).
+- It held 0.405 to 0.495 V a side at bands 0 to 8 at every corner, and started
+  within 1 ns.
+- It missed at band 15 (0.377 V at ss_cold), and it overshot by 127 to 163 %
+  at start-up with 4 to 8 ns of settling, which drove the varactor gates to
+  1.98 V and is too slow for the tune bench's settled readings.
+- Without a dominant pole it pulsed the swing between 0.2 and 0.9 V every
+  0.6 ns. With a 32:1 mirror it rang at 2.5 GHz, and an 8:1 mirror with 5 mA
+  of reference current cured that.
+
+The open fix is to start each band near its own current (feed-forward from the
+park bits) and let the loop trim only the rest.
+
+Main bench stopping at a logic edge
+-----------------------------------
+
+The main bench stopped on 'timestep too small' at 275.15 ns, at tt and at
+ss_cold, in a tail device: the end of a logic output ramp (a reference edge at
+275 ns, 100 ps of cosim delay and 50 ps of bridge rise). Softening the tail
+segments' turn-on (a MIM on each segment base, or 40 kohm in front of its
+gates) and the kit's five-terminal npn with its thermal node grounded for the
+segments did not move it. The MIMs also slowed start-up past 6 ns at ss_cold,
+and were removed. Part of the first stop came from the cosim outputs above bit
+31 (the shim note above); with those fixed, the CI run stopped at 240 ns at
+tt, ss_cold and lowf_hot (a falling edge of the reference) and at 285.2 and
+295.2 ns at ff_hot and highf_cold (the end of a logic output ramp). Tried at
+tt, each to the stop:
+
+- trapezoidal with xmu = 0.45: stops at 275.15 ns;
+- 100 ps edges on the logic's bridges: stops at 275.15 ns;
+- a reference made by a B-source (tanh of a sine, no breakpoints): stops at
+  275.14 ns, the end of a bridge ramp;
+- the same with itl4 = 100 at all five corners: stops at 275.1 ns (tt, ss_cold)
+  and 285.1 ns (ff_hot, highf_cold); lowf_hot failed its operating point.
+
+Those runs also had the second output vector out of order (see the note on
+it below), so every transition they stopped at was one the logic never meant.
+With the vector in order the trapezoidal runs at tt still stopped, at 285.15 ns
+(the end of a bank line's edge) and, with 200 ohm between the logic and every
+line, at 355.15 ns (done and frz). Tried next, each to the stop at tt:
+
+- the npn13G2 of the tail segments without self-heating (selft = 0): stops at
+  355.15 ns;
+- every npn13G2 of the tail and the core without self-heating: stops at
+  355.15 ns;
+- trapezoidal with xmu = 0.4: stops at 275.15 ns (frz rising);
+- the same circuit with the logic replaced by stepped sources, with and without
+  the input bridges on the prescaler's outputs, and with a digital source
+  through the same output bridge: 16 band and freeze steps in 40 ns, no stop;
+- Gear integration of order 2 at the same 1 ps step: runs to the end, picks
+  band 7 with a 211 MHz hold margin, in 33 minutes against the 26 to 32 of the
+  trapezoidal runs to their stops.
+
+The main bench now integrates with Gear order 2. In the VCO fixture at band 15
+and a 1 ps step, Gear reads the VCO about 0.45 % lower than trapezoidal (0.60 %
+below a 0.25 ps reference against 0.15 %), so the counts and the picked band's
+edges that the main bench reports may carry a bias of that order; the tune
+bench keeps trapezoidal integration.
+
+In the sign-off run of b1a6db2 the Gear runs calibrated at tt (band 7, 180
+MHz), ff_hot (band 10, 315 MHz) and highf_cold (band 11, 348 MHz), and stopped
+the same way at the two low-supply corners, ss_cold (295.15 ns) and lowf_hot
+(285.15 ns), in the always-on tail device. Tried at ss_cold, each to the stop:
+
+- 230 ps of cosim delay instead of 100 ps: stops at 295.28 ns, the end of the
+  later bridge ramp;
+- 100 ps of delay in the bridges into the logic instead of 20 ps: stops at
+  335.23 ns.
+
+The stop follows the end of the output bridges' ramps wherever the delays put
+it, while stepped sources and a digital source through the same bridge run
+clean, so the cause lies in how the cosim's events meet the analog steps. The
+calibration row stays open at those two corners (pending).
+
+Output vectors of the cosim wider than 32 bits
+----------------------------------------------
+
+With the complements of the bank and park bits added, the logic's output vector
+grew to 44 bits, and the smoke test read band 3 where the bank lines said 7.
+ngspice's Verilator shim tests each output bit with (1 << i) on an int, so bits
+32 and up (the band and bank_on[14:7]) came out wrong. The wrapper now has two
+output vectors of 25 and 19 bits, and the smoke test checks that the band bits
+agree with the bank lines.
+
+Second output vector bridged out of order in the main bench
+-----------------------------------------------------------
+
+After the logic's outputs were split into two vectors, the main bench's output
+bridge listed its nodes in another order than its inputs: the trim bits went to
+bank_off[14:11], and frz and done came from trim_tune[1:0]. Every main run since
+then froze the prescaler and read done by the park code of the band under
+trial, so its counts meant nothing, and the runs stopped on 'timestep too
+small' before any done. A run of the logic alone in ngspice, against Icarus on
+the same stimulus, showed frz rising with band[2]. The bridge now lists its
+outputs in the order of its inputs, the cosim smoke test bridges the second
+vector and checks that it holds the complements of the first, and the main
+bench quits unless the bank and park lines that reach the circuit agree with
+the band it reads.
+
+Operating point failing at the low-supply corners
+-------------------------------------------------
+
+In the CI run of b9b3aa2 the main bench's operating point failed at lowf_hot,
+and the tune bench's at ff_hot in bands 14 and 15; gmin and source stepping both
+failed after a VBIC device's temperature limiting received NaN, with singular
+matrices at internal collector nodes. The failed tune bands then ran their
+second attempt without end, because the retry counter was a string that the
+failed run left unchanged. A 1 Tohm shunt on every node (rshunt = 1e12, in the
+options of every deck) lets every band at all five corners and the main bench
+at all five corners find their operating points; it adds 1 pS a node, far below
+any conductance of the tank. The tune bench's two attempts are now a loop over
+the two hold lengths, so a band that fails runs twice at most and prints
+tune_missing, which the post step rejects.

@@ -103,3 +103,128 @@ hand-written transistor netlists, simulated with estimated wire loads.
      - tune. Open: the first cut holds it at tt (42 MHz), lowf_hot and
        highf_cold, and misses it at ss_cold (-124 MHz) and ff_hot (-24 MHz),
        listed in signoff/pending.
+
+Review of the first cut
+-----------------------
+
+The first cut was reviewed against the specification and the five corners by
+reading its netlists, benches and measurement code, with three points
+checked by simulation (a half-circuit AC probe of the core, a 10 ns run of
+band 15 at lowf_hot, and a sign-off run on a clean clone). The architecture
+changed as a result (tuning on the emitters), and the new design had the same
+kind of review. Status is from the CI run of commit d1815fd (all benches at
+five corners, schematic) named in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 34 30 20
+
+   * - Case
+     - Severity
+     - Failing case
+     - Fix, or reason for none
+     - Covered by, status
+   * - R3-1
+     - serious
+     - With the varactor and bank on the bases, C_T (294 fF) and the emitter
+       caps (600 fF) are a fixed feedback network, about a fifth of the tank
+       at band 15. The core gives at most about omega C_s / 2 a side, so band
+       15 barely starts at tt and not at ss_cold or lowf_hot.
+     - Varactor and bank across the emitters, C_T 3 pF, pair of four Nx=8 a
+       side at 0.47 mA per Nx. A 20 ohm rppd in the centre-tap feed damps the
+       common mode, which the emitter tuning leaves without capacitance.
+     - Project rows ``core_margin`` (at least 2 at band 15, vtune 0.3 V) and
+       ``core_common_mode`` (core bench), ``startup``. Open: core_margin 2.20
+       at tt, 1.17 at lowf_hot (pending); common mode and start-up met.
+   * - R3-2
+     - serious
+     - The lower gate tap at 0.75 vcc and an upper one that follows vcc move the
+       C-V centre -0.13 V at ss_cold and +0.15 V at ff_hot; the half-span
+       margin is -124 and -24 MHz there.
+     - Two Vth replicas of the varactor device on taps of a temperature-flat
+       level from a peaking current source, with no vcc term (var_bias).
+     - varbias bench (small-signal centre and its supply shift); project rows
+       ``tuning_centre_low`` and ``tuning_centre_high`` (tune), and
+       ``half_span_margin``. Half-span margin met at five corners (0.65 MHz at
+       ff_hot) after the boundary units were cut; centre up to 0.824 V at
+       highf_cold (pending).
+   * - R3-3
+     - serious
+     - The tail reference is (vcc - Vbe)/R: 0.73 to 1.37 times typical, 0.22 V
+       across the tail at ss_cold.
+     - A self-biased PTAT loop with start-up and a Vbe multiplier on the tail
+       base, degeneration with a CTAT and a PTAT part; no switch in the tail
+       emitters.
+     - Project rows ``core_current`` (25.3 to 35.7 mA at band 15),
+       ``tail_headroom`` and ``tail_loop_startup`` (bias bench). Met at five
+       corners.
+   * - R3-4
+     - serious
+     - tune and match read 1.9 to 2.6 ns after a 0.1 V kick; at lowf_hot band
+       15 the swing is still falling and the frequency moving.
+     - Every reading is taken twice, over two 0.45 ns halves, and counts only if
+       frequency (25 MHz) and swing (3 %) agree; a band that does not settle
+       runs again with longer holds, and a point still unsettled fails the
+       bench. The trims' park gates were widened to about 500 ohm, so the trims
+       follow vtune faster than the gates' own bias, and most bands settle in
+       their first run.
+     - tune, match. Covered.
+   * - R3-5
+     - serious
+     - Output buffer sinks have 0.17 V across them at ss_cold before any swing.
+     - Followers fed from vcc through 1.1 kohm, sinks from a peaking current
+       source; at least 0.3 V at the trough at ss_cold (bias bench).
+     - ``output_power`` at five corners. Open: -11.1 dBm at lowf_hot, from
+       the tank swing rather than the buffer (pending).
+   * - R3-6
+     - serious
+     - CML follower sinks at 1.68 V Vce at tt and 1.88 V at ff_hot; varactor
+       gates near 1.8 V.
+     - A diode under each follower sink. Varactor coupling MIMs about half the
+       gate capacitance, gate bias below 1.35 V; bank off nodes at vddd/2.
+     - Project rows ``soa_tune`` and ``soa_prescaler``: ngspice's own npn
+       warnings plus the benches' measures of every lv gate. soa_prescaler met;
+       soa_tune open (varactor gates up to 1.99 V at highf_cold, pending).
+   * - R3-7
+     - moderate
+     - pnoise runs band 8 at every corner.
+     - The bench walks the bands on measured frequency to the one that holds
+       26.0 GHz, then takes vtune to 26.0 GHz with two secant steps.
+     - ``phase_noise_10mhz``. Met: -119.0 dBc/Hz at worst (lowf_hot).
+   * - R3-8
+     - serious
+     - calibrates has no figure at ss_cold and lowf_hot ('timestep too small').
+     - The logic's second output vector was bridged out of order; now in
+       order, checked in the cosim smoke test and in the main bench, with
+       200 ohm between the logic and each line and Gear integration (design
+       failure notes).
+     - ``calibrates_typical``, ``calibrates``, ``power``. Met at tt (180 MHz,
+       79 mW), ff_hot and highf_cold; no figure at ss_cold and lowf_hot, where
+       the run still stops at the end of a logic edge (pending).
+   * - R3-9
+     - moderate
+     - The prescaler is tested only at 0.45 V a side.
+     - Also driven at 0.25 V a side at 22.0 and 31.6 GHz; tune gates the
+       smallest tank swing at 3 dB above that.
+     - Project rows ``prescaler_ratio_low_top``, ``prescaler_ratio_low_bottom``,
+       ``prescaler_drive_margin``. Ratios met; drive margin open (0.21 V at
+       lowf_hot, pending).
+   * - R3-10
+     - serious
+     - CI took 321 core-minutes; a two-core machine would not finish in 120
+       minutes.
+     - Fewer static OSDI devices, settled readings in one transient a band,
+       KLU in the decks without .noise.
+     - doc/runtime.rst. Open: now that the main bench runs to the end it
+       takes 23 to 52 minutes a corner, and the CI run of d1815fd took 271
+       core-minutes against 150 (pending).
+   * - R3-11
+     - moderate
+     - The Leeson estimate takes an 85 to 96 MHz flicker corner from the tail
+       node, about 10 dB at 10 MHz.
+     - The dominant 1/f source was the rppd divider of the coil's bias and the
+       reference's enable switch; the tail now has no MOS in its current path
+       and a filtered reference. 2.2 MHz at tt.
+     - ``phase_noise_10mhz``, ``phase_noise_1mhz``; pnoise prints the corner. 10 MHz met; 1 MHz stretch missed at ss_cold
+       and lowf_hot.
+

@@ -27,3 +27,5 @@ cosim-smoke: $(COSIM_LIB)
 	cd $(COSIM_DIR) && ngspice -b cosim_smoke.sp > cosim_smoke.log 2>&1
 	@grep -E '^[a-z_]+ = ' $(COSIM_DIR)/cosim_smoke.log
 	@grep -q '^done = 1$$' $(COSIM_DIR)/cosim_smoke.log
+	@grep -q '^band_matches_bank = 1$$' $(COSIM_DIR)/cosim_smoke.log
+	@grep -q '^bar_complements = 1$$' $(COSIM_DIR)/cosim_smoke.log

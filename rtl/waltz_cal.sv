@@ -17,7 +17,9 @@ module waltz_cal (
   input  logic [3:0]  res,
   output logic [3:0]  band,
   output logic [14:0] bank_on,
+  output logic [14:0] bank_off,
   output logic [3:0]  trim_park,
+  output logic [3:0]  trim_tune,
   output logic        frz,
   output logic        done
 );
@@ -29,9 +31,9 @@ module waltz_cal (
   localparam logic [47:0] PARKED_BY_BAND = {
     3'd0, 3'd0,
     3'd1, 3'd1, 3'd1,
-    3'd2, 3'd2, 3'd2, 3'd2,
-    3'd3, 3'd3, 3'd3, 3'd3, 3'd3,
-    3'd4, 3'd4
+    3'd2, 3'd2, 3'd2,
+    3'd3, 3'd3, 3'd3, 3'd3,
+    3'd4, 3'd4, 3'd4, 3'd4
   };
 
   typedef enum logic [2:0] {
@@ -181,7 +183,8 @@ module waltz_cal (
       endcase
     end
 
-  // Band decode
+  // Band decode, in both polarities: the bank switches and the park gates take
+  // each bit and its complement, so the analog side needs no inverters
   wire [2:0] parked = PARKED_BY_BAND[3 * band +: 3];
 
   always_comb begin
@@ -190,5 +193,8 @@ module waltz_cal (
     for (int i = 0; i < 4; i++)
       trim_park[i] = (i < parked);
   end
+
+  assign bank_off = ~bank_on;
+  assign trim_tune = ~trim_park;
 
 endmodule

@@ -8,15 +8,20 @@ VTUNES = (0.3, 0.4, 0.75, 1.1, 1.2)
 OFFSETS = (-0.4, -0.311, 0.0, 0.311, 0.4)
 
 
-def write_log(path, skip=None, swing=0.4, weak=None):
+def write_log(path, skip=None, swing=0.4, weak=None, offsets=OFFSETS, rerun=None, extra=()):
     lines = ["Doing analysis at TEMP = 27"]
     for band in range(16):
         centre = 29.0 - 0.4 * band
-        for vtune, offset in zip(VTUNES, OFFSETS):
+        if rerun == band:
+            lines.append(f"tune_unsettled {band} 0.75 {centre * 1e9:.6e} {(centre + 0.1) * 1e9:.6e} 2.0 2.2")
+        for vtune, offset in zip(VTUNES, offsets):
             if (band, vtune) == skip:
                 continue
             outp = weak[2] if weak and weak[:2] == (band, vtune) else swing
-            lines.append(f"tune_point {band} {vtune} {(centre + offset) * 1e9:.6e} {outp} {swing} -0.02")
+            tank = 2.0 - 0.05 * band
+            lines.append(f"tune_point {band} {vtune} {(centre + offset) * 1e9:.6e} {outp} {swing} -0.02 {tank}")
+        lines.append(f"lv_gate_v varactor_band{band} 1.5")
+    lines.extend(extra)
     path.write_text("\n".join(lines) + "\n")
     return path
 
@@ -33,6 +38,41 @@ def test_known_table(tmp_path):
     # 0.2 V peak into 50 ohm is -4.0 dBm
     assert figures["pout_min_dbm"] == pytest.approx(-3.98, abs=0.01)
     assert figures["core_current_max_ma"] == pytest.approx(20.0)
+    # band 15 has the smallest tank, 1.25 V pp differential is 0.3125 V a side
+    assert figures["tank_swing_min_v"] == pytest.approx(0.3125)
+    assert figures["tank_swing_max_v"] == pytest.approx(0.5)
+    # symmetric curves are centred at 0.75 V
+    assert figures["cv_centre_min_v"] == pytest.approx(0.75)
+    assert figures["cv_centre_max_v"] == pytest.approx(0.75)
+    assert figures["soa_warnings"] == 0
+
+
+def test_centre_of_a_lopsided_curve(tmp_path):
+    # 0.7 GHz below 0.75 V and 0.1 above: the mid frequency (-0.3) lies a quarter of
+    # the way from 0.4 to 0.75 V, and the mirror image three quarters of the way to 1.1 V
+    figures = tune_figures(write_log(tmp_path / "run.log", offsets=(-0.7, -0.4, 0.0, 0.05, 0.1)))
+    assert figures["cv_centre_min_v"] == pytest.approx(0.4875)
+    figures = tune_figures(write_log(tmp_path / "run.log", offsets=(-0.1, -0.05, 0.0, 0.4, 0.7)))
+    assert figures["cv_centre_max_v"] == pytest.approx(1.0125)
+
+
+def test_rerun_band_takes_the_last_line(tmp_path):
+    figures = tune_figures(write_log(tmp_path / "run.log", rerun=5))
+    assert figures["half_span_margin_min_mhz"] == pytest.approx(75.0)
+
+
+def test_unsettled_point_fails(tmp_path):
+    log = write_log(tmp_path / "run.log", extra=["tune_unsettled 3 1.1 2.8e10 2.81e10 2.0 2.1"])
+    with pytest.raises(ValueError, match="no settled oscillation"):
+        tune_figures(log)
+    log = write_log(tmp_path / "run.log", extra=["tune_missing 9 0.3"])
+    with pytest.raises(ValueError, match="no settled oscillation"):
+        tune_figures(log)
+
+
+def test_soa_counted(tmp_path):
+    log = write_log(tmp_path / "run.log", extra=["lv_gate_v bank_band15 1.7"])
+    assert tune_figures(log)["soa_warnings"] == 1
 
 
 def test_weakest_output_found_first_and_last(tmp_path):

@@ -1,28 +1,43 @@
 """Tagged rows that a bench echoes into its ngspice log."""
 
 import math
+import os
+import sys
 from pathlib import Path
 
 
 def read_rows(path, tag: str, columns: int) -> list[tuple[float, ...]]:
     """Every line 'TAG v1 v2 ...' of the log, as floats; at least one must be there."""
+    return [values for _, values in read_tagged(path, {tag: columns})]
+
+
+def run_post(figures) -> None:
+    """Print the figures of a post step from the run.log named on the command line or in SIGNOFF_DIR."""
+    log = Path(sys.argv[1]) if len(sys.argv) > 1 else Path(os.environ["SIGNOFF_DIR"]) / "run.log"
+    for name, value in figures(log).items():
+        print(f"{name} = {value:.6g}")
+
+
+def read_tagged(path, columns: dict[str, int]) -> list[tuple[str, tuple[float, ...]]]:
+    """Lines whose first word is one of the tags, in log order, as (tag, floats); at least one."""
     path = Path(path)
     if not path.is_file():
         raise ValueError(f"{path}: no such log")
     rows = []
     for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
         words = line.split()
-        if not words or words[0] != tag:
+        if not words or words[0] not in columns:
             continue
-        if len(words) != columns + 1:
-            raise ValueError(f"{path}:{number}: {tag} has {len(words) - 1} values, expected {columns}")
+        tag = words[0]
+        if len(words) != columns[tag] + 1:
+            raise ValueError(f"{path}:{number}: {tag} has {len(words) - 1} values, expected {columns[tag]}")
         try:
             values = tuple(float(word) for word in words[1:])
         except ValueError:
             raise ValueError(f"{path}:{number}: {tag} holds a value that is not a number: {line.strip()}") from None
         if not all(map(math.isfinite, values)):
             raise ValueError(f"{path}:{number}: {tag} holds a value that is not finite: {line.strip()}")
-        rows.append(values)
+        rows.append((tag, values))
     if not rows:
-        raise ValueError(f"{path}: no {tag} line; the deck did not finish")
+        raise ValueError(f"{path}: no {', '.join(columns)} line; the deck did not finish")
     return rows

@@ -1,26 +1,41 @@
 """Figures of the tune bench from its echoed points."""
 
-import os
-import sys
-from pathlib import Path
-
 from .bands import VTUNE_POINTS, band_figures
 from .frequency import dbm_from_peak
-from .runlog import read_rows
+from .runlog import read_tagged, run_post
+from .soa import soa_figures
 
 BANDS = 16
 LOAD_OHM = 50.0
 
+# columns after the tag: a settled point, one that never settled, one whose measures failed
+POINT_TAGS = {"tune_point": 7, "tune_unsettled": 6, "tune_missing": 2}
+
 
 def tune_points(log) -> dict[tuple[int, float], tuple[float, ...]]:
-    """{(band, vtune): (frequency, outp swing, outn swing, core current)} of every point."""
-    points = {}
-    for band, vtune, fosc, outp_pp, outn_pp, icore in read_rows(log, "tune_point", 6):
-        points[(int(band), round(vtune, 3))] = (fosc, outp_pp, outn_pp, -icore)
-    missing = [(band, vtune) for band in range(BANDS) for vtune in VTUNE_POINTS if (band, vtune) not in points]
+    """{(band, vtune): (frequency, outp swing, outn swing, core current, tank pp)} of every point.
+
+    A band that did not settle is run again, so the last line of each point counts."""
+    last = {}
+    for tag, values in read_tagged(log, POINT_TAGS):
+        last[(int(values[0]), round(values[1], 3))] = (tag, values[2:])
+    unsettled = [key for key, (tag, _) in last.items() if tag != "tune_point"]
+    if unsettled:
+        raise ValueError(f"{log}: no settled oscillation at band, vtune {sorted(unsettled)[:4]}")
+    missing = [(band, vtune) for band in range(BANDS) for vtune in VTUNE_POINTS if (band, vtune) not in last]
     if missing:
         raise ValueError(f"{log}: no tune point for band, vtune {missing[:4]}")
-    return points
+    return {key: (fosc, outp_pp, outn_pp, -icore, tank_pp)
+            for key, (_, (fosc, outp_pp, outn_pp, icore, tank_pp)) in last.items()}
+
+
+def curve_centre(row) -> float:
+    """vtune at which a band reaches the mean of its 0.3 and 1.2 V frequencies (linear between points)."""
+    target = (row[0] + row[-1]) / 2
+    for (v1, f1), (v2, f2) in zip(zip(VTUNE_POINTS, row), zip(VTUNE_POINTS[1:], row[1:])):
+        if f1 <= target <= f2 and f2 > f1:
+            return v1 + (target - f1) * (v2 - v1) / (f2 - f1)
+    raise ValueError(f"tuning curve {row} does not rise through its mid frequency")
 
 
 def band_table(points) -> dict[int, list[float]]:
@@ -33,9 +48,10 @@ def tune_figures(log) -> dict[str, float]:
     table = band_table(points)
     bands = band_figures(table)
     currents = [point[3] for point in points.values()]
+    centres = [curve_centre(row) for row in table.values()]
 
     # output from the peak-to-peak swing, so harmonics read slightly high
-    pout = min(dbm_from_peak(swing / 2, LOAD_OHM) for _, outp_pp, outn_pp, _ in points.values() for swing in (outp_pp, outn_pp))
+    pout = min(dbm_from_peak(swing / 2, LOAD_OHM) for _, outp_pp, outn_pp, _, _ in points.values() for swing in (outp_pp, outn_pp))
 
     # vtune of the steepest interval, in the median band
     middles = [(low + high) / 2 for low, high in zip(VTUNE_POINTS, VTUNE_POINTS[1:])]
@@ -57,15 +73,14 @@ def tune_figures(log) -> dict[str, float]:
         "kvco_peak_vtune_v": peaks[len(peaks) // 2],
         "core_current_min_ma": min(currents) * 1e3,
         "core_current_max_ma": max(currents) * 1e3,
+        # per-side peak of the tank, from the differential peak-to-peak
+        "tank_swing_min_v": min(point[4] for point in points.values()) / 4,
+        "tank_swing_max_v": max(point[4] for point in points.values()) / 4,
+        "cv_centre_min_v": min(centres),
+        "cv_centre_max_v": max(centres),
+        **soa_figures(log),
     }
 
 
-def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    log = Path(argv[0]) if argv else Path(os.environ["SIGNOFF_DIR"]) / "run.log"
-    for name, value in tune_figures(log).items():
-        print(f"{name} = {value:.6g}")
-
-
 if __name__ == "__main__":
-    main()
+    run_post(tune_figures)

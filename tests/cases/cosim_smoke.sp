@@ -29,7 +29,8 @@ acal [d_clk_ref d_rst_n d_start d_long
 + d_target1 d_target0 d_div64 d_res3 d_res2 d_res1 d_res0]
 + [d_band3 d_band2 d_band1 d_band0
 + d_bank14 d_bank13 d_bank12 d_bank11 d_bank10 d_bank9 d_bank8 d_bank7 d_bank6 d_bank5 d_bank4
-+ d_bank3 d_bank2 d_bank1 d_bank0 d_trim3 d_trim2 d_trim1 d_trim0 d_frz d_done] waltz_cal
++ d_bank3 d_bank2 d_bank1 d_bank0 d_trim3 d_trim2 d_trim1 d_trim0 d_frz d_done
++ d_bankoff14 d_bankoff13 d_bankoff12 d_bankoff11 d_bankoff10 d_bankoff9 d_bankoff8 d_bankoff7 d_bankoff6 d_bankoff5 d_bankoff4 d_bankoff3 d_bankoff2 d_bankoff1 d_bankoff0 d_tune3 d_tune2 d_tune1 d_tune0] waltz_cal
 .model waltz_cal d_cosim simulation="$ROOT/build/cosim/waltz_cal_cosim.so" delay=100p
 
 * Logic outputs
@@ -41,6 +42,31 @@ abridge_out [d_band3 d_band2 d_band1 d_band0
 + bank3 bank2 bank1 bank0 trim3 trim2 trim1 trim0 frz done] to_vddd
 .model to_vddd dac_bridge out_low=0 out_high={vddd} t_rise=50p t_fall=50p
 cfrz frz 0 5f
+
+* The second output vector, in its own bridge: bank_off and trim_tune, which the
+* circuit takes as the complements of bank_on and trim_park
+abridge_bar [d_bankoff14 d_bankoff13 d_bankoff12 d_bankoff11 d_bankoff10 d_bankoff9 d_bankoff8
++ d_bankoff7 d_bankoff6 d_bankoff5 d_bankoff4 d_bankoff3 d_bankoff2 d_bankoff1 d_bankoff0
++ d_tune3 d_tune2 d_tune1 d_tune0]
++ [bank_off14 bank_off13 bank_off12 bank_off11 bank_off10 bank_off9 bank_off8
++ bank_off7 bank_off6 bank_off5 bank_off4 bank_off3 bank_off2 bank_off1 bank_off0
++ tune3 tune2 tune1 tune0] to_vddd
+roff14 bank_off14 voff 16k
+roff13 bank_off13 voff 16k
+roff12 bank_off12 voff 16k
+roff11 bank_off11 voff 16k
+roff10 bank_off10 voff 16k
+roff9 bank_off9 voff 16k
+roff8 bank_off8 voff 16k
+roff7 bank_off7 voff 16k
+roff6 bank_off6 voff 16k
+roff5 bank_off5 voff 16k
+roff4 bank_off4 voff 16k
+roff3 bank_off3 voff 16k
+roff2 bank_off2 voff 16k
+roff1 bank_off1 voff 16k
+roff0 bank_off0 voff 16k
+rgroundoff voff 0 16k
 
 * Stand-in prescaler
 * The bank code sets vctl to vddd * band / 16, and the oscillator runs at VCO/4 for a VCO of
@@ -87,6 +113,7 @@ cres0 res0 0 5f
 .control
 set num_threads=1
 save clk_ref start frz done band3 band2 band1 band0 bank0 bank7 bank8 vctl tie_high
++ voff trim3 trim0 tune3 tune0
 tran 10p 450n
 
 * Sentinels show a measure that did not run.
@@ -97,6 +124,11 @@ let band2_level = -1
 let band1_level = -1
 let band0_level = -1
 let vctl_level = -1
+let voff_level = -1
+let trim3_level = -1
+let trim0_level = -1
+let tune3_level = -1
+let tune0_level = -1
 let opened_at = -1
 let done_at = -1
 meas tran supply find v(tie_high) at=440n
@@ -106,11 +138,18 @@ meas tran band2_level find v(band2) at=440n
 meas tran band1_level find v(band1) at=440n
 meas tran band0_level find v(band0) at=440n
 meas tran vctl_level find v(vctl) at=440n
+meas tran voff_level find v(voff) at=440n
+meas tran trim3_level find v(trim3) at=440n
+meas tran trim0_level find v(trim0) at=440n
+meas tran tune3_level find v(tune3) at=440n
+meas tran tune0_level find v(tune0) at=440n
 meas tran opened_at when v(frz)=0.6 fall=1 td=60n
 meas tran done_at when v(done)=0.6 rise=1
 
 let levels = supply gt 0 and done_level ge 0 and band3_level ge 0 and band2_level ge 0
 let levels = levels and band1_level ge 0 and band0_level ge 0 and vctl_level ge 0
+let levels = levels and voff_level ge 0 and trim3_level ge 0 and trim0_level ge 0
+let levels = levels and tune3_level ge 0 and tune0_level ge 0
 if levels
   let half = supply / 2
   let done_bit = done_level gt half
@@ -119,6 +158,20 @@ if levels
   echo "done = $&done_bit"
   echo "band = $&band"
   echo "bank_band = $&bank_band"
+
+  * The band bits and the bank lines come from the top and the middle of the
+  * first output vector, so their agreement shows that vector in order.
+  let band_matches_bank = abs(band - bank_band) lt 0.5
+  echo "band_matches_bank = $&band_matches_bank"
+
+  * The second vector holds the complements: 15 - band bank_off lines high, and
+  * each trim_tune bit the opposite of its trim_park bit (band 7 parks three sections).
+  let off_band = 16 * voff_level / supply
+  let off_complements = abs(off_band - (15 - band)) lt 0.5
+  let tune_complements = ((trim3_level gt half) ne (tune3_level gt half)) and ((trim0_level gt half) ne (tune0_level gt half))
+  let bar_complements = off_complements and tune_complements
+  echo "off_band = $&off_band"
+  echo "bar_complements = $&bar_complements"
 else
   echo "cosim_smoke: output levels were not measured"
 end

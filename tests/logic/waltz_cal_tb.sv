@@ -17,7 +17,9 @@ module waltz_cal_tb;
   logic [3:0]  res;
   wire  [3:0]  band;
   wire  [14:0] bank_on;
+  wire  [14:0] bank_off;
   wire  [3:0]  trim_park;
+  wire  [3:0]  trim_tune;
   wire         frz;
   wire         done;
 
@@ -31,7 +33,9 @@ module waltz_cal_tb;
     .res       (res),
     .band      (band),
     .bank_on   (bank_on),
+    .bank_off  (bank_off),
     .trim_park (trim_park),
+    .trim_tune (trim_tune),
     .frz       (frz),
     .done      (done)
   );
@@ -153,7 +157,7 @@ module waltz_cal_tb;
 
   // Icarus 13 reports a concatenation of known nets as unknown to $isunknown, so reduce instead.
   function automatic bit outputs_unknown();
-    return (^{band, bank_on, trim_park, frz, done}) === 1'bx;
+    return (^{band, bank_on, bank_off, trim_park, trim_tune, frz, done}) === 1'bx;
   endfunction
 
   // Snapshots only while frozen and settled
@@ -174,8 +178,8 @@ module waltz_cal_tb;
 
   // Expected decode
   function automatic int parked_sections(input int code);
-    if (code <= 1) return 4;
-    if (code <= 6) return 3;
+    if (code <= 3) return 4;
+    if (code <= 7) return 3;
     if (code <= 10) return 2;
     if (code <= 13) return 1;
     return 0;
@@ -188,7 +192,8 @@ module waltz_cal_tb;
       bank_expected[i] = (i < code);
     for (int i = 0; i < 4; i++)
       trim_expected[i] = (i < parked_sections(code));
-    return bank_on === bank_expected && trim_park === trim_expected;
+    return bank_on === bank_expected && trim_park === trim_expected
+        && bank_off === ~bank_expected && trim_tune === ~trim_expected;
   endfunction
 
   // Band table of the model, band 0 highest

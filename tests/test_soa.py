@@ -1,0 +1,46 @@
+import pytest
+
+from waltz.soa import soa_figures
+
+NPN_LINE = ("Instance: q.xdut.xq1.qnpn13g2 Model: xdut.xq1:npn13g2_nx_vbic Time: 6.028e-10 "
+            "|Vce|=1.6028 has exceeded Vce_max=1.6")
+
+
+def write(path, *lines):
+    path.write_text("\n".join(("Doing analysis at TEMP = 27",) + lines) + "\n")
+    return path
+
+
+def test_clean_run(tmp_path):
+    figures = soa_figures(write(tmp_path / "run.log", "lv_gate_v varactor_band0 1.52",
+                                "lv_gate_v bank_band0 1.31"))
+    assert figures["soa_warnings"] == 0
+    assert figures["lv_gate_max_v"] == pytest.approx(1.52)
+
+
+def test_npn_and_lv_counted_in_either_order(tmp_path):
+    for lv in (("lv_gate_v a 1.61", "lv_gate_v b 1.2"), ("lv_gate_v b 1.2", "lv_gate_v a 1.61")):
+        figures = soa_figures(write(tmp_path / "run.log", NPN_LINE, *lv, NPN_LINE))
+        assert figures["soa_warnings"] == 3
+        assert figures["npn_soa_warnings"] == 2
+        assert figures["lv_gate_max_v"] == pytest.approx(1.61)
+
+
+def test_exactly_at_limit_passes(tmp_path):
+    assert soa_figures(write(tmp_path / "run.log", "lv_gate_v a 1.6"))["soa_warnings"] == 0
+
+
+def test_no_lv_check_fails(tmp_path):
+    with pytest.raises(ValueError, match="not checked"):
+        soa_figures(write(tmp_path / "run.log", NPN_LINE))
+
+
+def test_garbled_lv_line_fails(tmp_path):
+    for bad in ("lv_gate_v a", "lv_gate_v a b", "lv_gate_v a nan", "lv_gate_v a 1.2 3"):
+        with pytest.raises(ValueError, match="lv_gate_v"):
+            soa_figures(write(tmp_path / "run.log", bad))
+
+
+def test_missing_log_fails(tmp_path):
+    with pytest.raises(ValueError, match="no such log"):
+        soa_figures(tmp_path / "run.log")
