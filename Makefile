@@ -4,7 +4,7 @@ CONFIG := signoff/waltz_tank.toml
 CORNER ?= tt
 CORNERS := tt ss_cold ff_hot lowf_hot highf_cold
 
-.PHONY: all setup build test main signoff tables band-table clean
+.PHONY: all setup build test main signoff crossings tables band-table clean
 
 all: build
 
@@ -29,6 +29,11 @@ main: build
 
 signoff: build
 	signoff run $(CONFIG)
+
+# The short benches at the crossings of the supply, temperature and process
+# ranges, outside CI; three runs at a time
+crossings: setup
+	signoff run crossings/waltz_tank_crossings.toml -j 3 --out build/crossings
 
 # npn13G2 fT and gm/Ic at tt, the table the HBTs are sized from
 tables:

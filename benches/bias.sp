@@ -28,7 +28,11 @@ vp0 park0 0 {vddd*(parked>0)}
 vp1 park1 0 {vddd*(parked>1)}
 vp2 park2 0 {vddd*(parked>2)}
 vp3 park3 0 {vddd*(parked>3)}
-xtail vcc en tail vbias park0 park1 park2 park3 0 vco_tail
+vq0 parkb0 0 {vddd*(parked<=0)}
+vq1 parkb1 0 {vddd*(parked<=1)}
+vq2 parkb2 0 {vddd*(parked<=2)}
+vq3 parkb3 0 {vddd*(parked<=3)}
+xtail vcc en tail vbias park0 park1 park2 park3 parkb0 parkb1 parkb2 parkb3 0 vco_tail
 
 xbuffer vbuf bp bn outp outn 0 out_buffer
 rlp outp 0 50

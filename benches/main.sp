@@ -5,9 +5,11 @@
 
 .param vdd=1.5 vpre=2.5 vddd=1.2
 
-* timeline: reset and start at 6 ns, done near 355 ns; the frequency is read at 357,
-* 371 and 385 ns, 10 ns after each vtune step so that the varactor gates settle
-.param tlow=361n thigh=375n
+* timeline: reset and start at 1 ns, the first window at 42 ns, done at 342 ns.
+* vtune then steps to 0.3 and 1.2 V, and each frequency is read 10 ns after its
+* step, because the 1 kohm source and about 2 pF of varactor channel settle with
+* a 2 ns time constant.
+.param tlow=342.5n thigh=356.5n
 
 * supplies, one source a rail for the power figure
 vcc vcc 0 {vdd}
@@ -21,11 +23,11 @@ vtn tunesrc 0 pwl(0 0.75 {tlow} 0.75 {tlow+100p} 0.3 {thigh} 0.3 {thigh+100p} 1.
 rtn tunesrc vtune 1k
 
 * 100 MHz reference, reset and start with real edges
-vclk clksrc 0 pulse(0 {vddd} 5n 50p 50p 4.95n 10n)
+vclk clksrc 0 pulse(0 {vddd} 2n 50p 50p 4.95n 10n)
 rclk clksrc clk_ref 50
-vrst rstsrc 0 pwl(0 0 6n 0 6.05n {vddd})
+vrst rstsrc 0 pwl(0 0 1n 0 1.05n {vddd})
 rrst rstsrc rst_n 200
-vstart startsrc 0 pwl(0 0 6n 0 6.05n {vddd})
+vstart startsrc 0 pwl(0 0 1n 0 1.05n {vddd})
 rstart startsrc start 200
 vlong long 0 0
 vhigh tie_high 0 {vddd}
@@ -34,7 +36,7 @@ vlow tie_low 0 0
 * calibration logic in d_cosim; target 260 = 00100000100
 abridge_in [clk_ref rst_n start long
 + tie_low tie_low tie_high tie_low tie_low tie_low tie_low tie_low tie_high tie_low tie_low
-+ div64 res3 res2 res1 res0]
++ div64 div64 res2 res1 res0]
 + [d_clk_ref d_rst_n d_start d_long
 + d_target10 d_target9 d_target8 d_target7 d_target6 d_target5 d_target4 d_target3 d_target2
 + d_target1 d_target0 d_div64 d_res3 d_res2 d_res1 d_res0] to_logic
@@ -104,13 +106,13 @@ rparkb0 dparkb0 parkb0 200
 * the circuit
 xdut vcc vpre vddd en vtune bank_on0 bank_on1 bank_on2 bank_on3 bank_on4 bank_on5 bank_on6 bank_on7 bank_on8 bank_on9 bank_on10 bank_on11 bank_on12 bank_on13 bank_on14
 + bank_off0 bank_off1 bank_off2 bank_off3 bank_off4 bank_off5 bank_off6 bank_off7 bank_off8 bank_off9 bank_off10 bank_off11 bank_off12 bank_off13 bank_off14
-+ park0 park1 park2 park3 parkb0 parkb1 parkb2 parkb3 frz outp outn div64 res0 res1 res2 res3 0 waltz_tank
++ park0 park1 park2 park3 parkb0 parkb1 parkb2 parkb3 frz outp outn div64 res0 res1 res2 0 waltz_tank
 rlp outp 0 50
 rln outn 0 50
 
-* flip-flop input loads of the logic on the prescaler outputs
-cdiv64 div64 0 5f
-cres3 res3 0 3f
+* flip-flop input loads of the logic on the prescaler outputs; div64 clocks the
+* wrap counter and is also the residue's top bit
+cdiv64 div64 0 8f
 cres2 res2 0 3f
 cres1 res1 0 3f
 cres0 res0 0 3f
@@ -135,15 +137,15 @@ save xdut.bp xdut.bn done frz band3 band2 band1 band0 vcc vpre vddd vcc#branch v
 * VCO about 0.45 % lower than trapezoidal at this step, so the margin below may
 * carry a bias of that order.
 option method=gear maxord=2 reltol=1e-3 klu
-tran 1p 389n 0 1p
+tran 1p 370n 0 1p
 
 let vd = v(xdut.bp) - v(xdut.bn)
 meas tran done_at when v(done)=0.6 rise=1
 meas tran start_at when v(start)=0.6 rise=1
-meas tran b3 find v(band3) at=357n
-meas tran b2 find v(band2) at=357n
-meas tran b1 find v(band1) at=357n
-meas tran b0 find v(band0) at=357n
+meas tran b3 find v(band3) at=344n
+meas tran b2 find v(band2) at=344n
+meas tran b1 find v(band1) at=344n
+meas tran b0 find v(band0) at=344n
 
 * The lines that reach the circuit agree with the band bits: band lines of bank_on
 * high, the rest of bank_off high, and each park bit opposite its complement.
@@ -155,22 +157,20 @@ let off_lines = off_lines + (v(bank_off5) gt 0.6) + (v(bank_off6) gt 0.6) + (v(b
 let off_lines = off_lines + (v(bank_off10) gt 0.6) + (v(bank_off11) gt 0.6) + (v(bank_off12) gt 0.6) + (v(bank_off13) gt 0.6) + (v(bank_off14) gt 0.6)
 let park_lines = (v(park0) gt 0.6) + (v(park1) gt 0.6) + (v(park2) gt 0.6) + (v(park3) gt 0.6)
 let parkb_lines = (v(parkb0) gt 0.6) + (v(parkb1) gt 0.6) + (v(parkb2) gt 0.6) + (v(parkb3) gt 0.6)
-meas tran n_on find on_lines at=357n
-meas tran n_off find off_lines at=357n
-meas tran n_park find park_lines at=357n
-meas tran n_parkb find parkb_lines at=357n
-meas tran tmid1 when vd=0 rise=1 td=357n
-meas tran tmid2 when vd=0 rise=81 td=357n
-meas tran tlow1 when vd=0 rise=1 td=371n
-meas tran tlow2 when vd=0 rise=81 td=371n
-meas tran thigh1 when vd=0 rise=1 td=385n
-meas tran thigh2 when vd=0 rise=81 td=385n
+meas tran n_on find on_lines at=344n
+meas tran n_off find off_lines at=344n
+meas tran n_park find park_lines at=344n
+meas tran n_parkb find parkb_lines at=344n
+meas tran tlow1 when vd=0 rise=1 td=352.5n
+meas tran tlow2 when vd=0 rise=81 td=352.5n
+meas tran thigh1 when vd=0 rise=1 td=366.5n
+meas tran thigh2 when vd=0 rise=81 td=366.5n
 let supply_power = -(v(vcc)*vcc#branch + v(vpre)*vpre#branch + v(vddd)*vddd#branch)
 meas tran power avg supply_power from=30n to=330n
 
 * The picked band is read about 2 ns after done; a later done leaves no figure.
-if done_at gt 356n
-  echo "main: calibration not done by 356 ns"
+if done_at gt 343n
+  echo "main: calibration not done by 343 ns"
   quit 1
 end
 
@@ -180,7 +180,6 @@ if (n_on ne band_picked) or (n_off ne 15 - band_picked) or (n_park + n_parkb ne 
   echo "main: logic lines disagree with band $&band_picked: $&n_on bank_on, $&n_off bank_off, $&n_park park, $&n_parkb parkb"
   quit 1
 end
-let f_mid_ghz = 80/(tmid2-tmid1)/1e9
 let f_low_ghz = 80/(tlow2-tlow1)/1e9
 let f_high_ghz = 80/(thigh2-thigh1)/1e9
 let below = 26.0 - f_low_ghz
@@ -188,7 +187,7 @@ let above = f_high_ghz - 26.0
 let hold_margin_mhz = 1000*(below*(below le above) + above*(above lt below))
 let power_mw = 1000*power
 let cal_time_ns = (done_at - start_at)*1e9
-print band_picked f_low_ghz f_mid_ghz f_high_ghz hold_margin_mhz power_mw cal_time_ns
+print band_picked f_low_ghz f_high_ghz hold_margin_mhz power_mw cal_time_ns
 rusage all
 .endc
 

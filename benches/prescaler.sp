@@ -35,9 +35,10 @@ vfrzb frzb 0 pwl(0 0 {trun} 0 {trun+50p} {vddd} {tfreeze} {vddd} {tfreeze+50p} 0
 xmfn frz frzb 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmfp frz frzb vddd vddd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-xp vpre vddd inp inn frz div64 res0 res1 res2 res3 0 prescaler
+xp vpre vddd inp inn frz div64 res0 res1 res2 0 prescaler
 
-* next-stage inverters on every output
+* next-stage inverters on every output, two on div64 (the wrap counter's clock and
+* the residue's top bit)
 xl0n div64_b div64 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xl0p div64_b div64 vddd vddd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xl1n res0_b res0 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -46,8 +47,8 @@ xl2n res1_b res1 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u p
 xl2p res1_b res1 vddd vddd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xl3n res2_b res2 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xl3p res2_b res2 vddd vddd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xl4n res3_b res3 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xl4p res3_b res3 vddd vddd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xl4n res3_b div64 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xl4p res3_b div64 vddd vddd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * The chain starts frozen in state 47, so div64 first falls 17 input cycles
 * after the release and rises 32 cycles later. The ratio is taken from that
@@ -67,8 +68,8 @@ xl4p res3_b res3 vddd vddd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4
 set num_threads=1
 
 * gate voltage checks of the lv devices, gate node against each terminal
-set converters = ( xout64 xres0 xres1 xres2 xres3 )
-set outputs = ( div64 res0 res1 res2 res3 )
+set converters = ( xout64 xres0 xres1 xres2 )
+set outputs = ( div64 res0 res1 res2 )
 set lv_labels = ( )
 set lv_gates = ( )
 set lv_terms = ( )
@@ -114,7 +115,7 @@ foreach label $lv_labels
 end
 let lv_worst = vector(lv_count)*0
 
-save vpre#branch vddd#branch vsp#branch sp sn frz vddd div64 res0 res1 res2 res3
+save vpre#branch vddd#branch vsp#branch sp sn frz vddd div64 res0 res1 res2
 + xp.ck0p xp.ck0n xp.q1p xp.q1n xp.q2p xp.q2n xp.q3p xp.q3n
 + xp.q4p xp.q4n xp.q5p xp.q5n xp.q6p xp.q6n
 + xp.xfreeze.inb xp.xfreeze.sp xp.xfreeze.sn
@@ -180,7 +181,7 @@ foreach band $bands
     let d3 = v(xp.q3p) - v(xp.q3n)
     let state = (v(xp.q1p) gt v(xp.q1n)) + 2*(v(xp.q2p) gt v(xp.q2n)) + 4*(v(xp.q3p) gt v(xp.q3n))
     + + 8*(v(xp.q4p) gt v(xp.q4n)) + 16*(v(xp.q5p) gt v(xp.q5n)) + 32*(v(xp.q6p) gt v(xp.q6n))
-    let cmos = (v(res0) gt half) + 2*(v(res1) gt half) + 4*(v(res2) gt half) + 8*(v(res3) gt half)
+    let cmos = (v(res0) gt half) + 2*(v(res1) gt half) + 4*(v(res2) gt half) + 8*(v(div64) gt half)
 
     * freeze edges at the prescaler pin
     meas tran t_run1 when v(frz)=$&half fall=1

@@ -28,23 +28,23 @@ xrbg b gnd gnd rppd w=0.5u l=20u b=0
 * so the units grow from 59 to 171 fF a side. Where a tail segment turns on as
 * well (units 3, 7, 10 and 13), the larger swing and diffusion capacitance of
 * the core add to the step, 40 to 70 MHz at tt and up to 190 MHz at highf_cold,
-* more for the larger segments; those units are cut to 45 to 62 % of the
+* more for the larger segments; those units are cut to 43 to 59 % of the
 * grading. Unit 14 is cut to 85 %, because band 15 holds its lower half against
 * that step too.
 xu0 ep en bank_on0 bank_off0 gnd bank_unit side=6.25u wsw=31.3u nf=14
 xu1 ep en bank_on1 bank_off1 gnd bank_unit side=6.44u wsw=33.2u nf=14
 xu2 ep en bank_on2 bank_off2 gnd bank_unit side=6.73u wsw=36.2u nf=16
-xu3 ep en bank_on3 bank_off3 gnd bank_unit side=5.61u wsw=25.1u nf=10
+xu3 ep en bank_on3 bank_off3 gnd bank_unit side=5.47u wsw=23.8u nf=10
 xu4 ep en bank_on4 bank_off4 gnd bank_unit side=7.17u wsw=41.0u nf=18
 xu5 ep en bank_on5 bank_off5 gnd bank_unit side=7.41u wsw=43.8u nf=18
 xu6 ep en bank_on6 bank_off6 gnd bank_unit side=7.65u wsw=46.8u nf=20
-xu7 ep en bank_on7 bank_off7 gnd bank_unit side=6.46u wsw=33.4u nf=14
+xu7 ep en bank_on7 bank_off7 gnd bank_unit side=6.30u wsw=31.7u nf=14
 xu8 ep en bank_on8 bank_off8 gnd bank_unit side=8.32u wsw=55.5u nf=22
 xu9 ep en bank_on9 bank_off9 gnd bank_unit side=8.63u wsw=59.5u nf=24
-xu10 ep en bank_on10 bank_off10 gnd bank_unit side=6.62u wsw=35.0u nf=14
+xu10 ep en bank_on10 bank_off10 gnd bank_unit side=6.45u wsw=33.2u nf=14
 xu11 ep en bank_on11 bank_off11 gnd bank_unit side=9.43u wsw=71.2u nf=28
 xu12 ep en bank_on12 bank_off12 gnd bank_unit side=9.85u wsw=77.5u nf=32
-xu13 ep en bank_on13 bank_off13 gnd bank_unit side=7.05u wsw=39.8u nf=16
+xu13 ep en bank_on13 bank_off13 gnd bank_unit side=6.87u wsw=37.8u nf=16
 xu14 ep en bank_on14 bank_off14 gnd bank_unit side=10.10u wsw=81.8u nf=34
 
 * estimated wire loads along the bank

@@ -18,6 +18,15 @@ xq2 outp bn e gnd npn13G2 Nx=1
 xq3 outp frzp e gnd npn13G2 Nx=1
 xqt e nbias gnd gnd npn13G2 Nx=8      ; 2 mA
 
+* Keep-alive at 0.48 vpre, between the running bases and the frozen frzp. At a
+* release frzp falls faster than the bases rise, and without it the emitters
+* dropped until the tail saturated, top rose and the input pair saw Vce above
+* 1.6 V. It conducts only in that gap, into top, so the loads see no step.
+xqk top vk e gnd npn13G2 Nx=1
+xrk1 vpre vk gnd rppd w=0.5u l=26u b=0
+xrk2 vk gnd gnd rppd w=0.5u l=24u b=0
+xck vk gnd cap_cmim w=10u l=10u
+
 * 150 ohm loads, common resistor drops the outputs to the clock level
 xrc vpre top gnd rppd w=1u l=1.4u b=0     ; 0.87 V drop
 xrl1 top outp gnd rppd w=2u l=0.9u b=0

@@ -4,7 +4,7 @@
 * so the degeneration carries Vbe(qm)/6 (CTAT) plus VT ln(density ratio) (PTAT),
 * about 87 mV, and only the rppd and HBT corners move the current.
 
-.subckt vco_tail vcc en tail vbias park0 park1 park2 park3 gnd
+.subckt vco_tail vcc en tail vbias park0 park1 park2 park3 parkb0 parkb1 parkb2 parkb3 gnd
 
 * PTAT loop, always on: q1 (Nx=1) diode at x fed by mp2, q2 (Nx=8) with r1,
 * I0 = VT ln8 / r1, about 0.25 mA a branch
@@ -45,24 +45,27 @@ xrt et gnd gnd rppd w=11.5u l=1u b=0 m=3
 * Four segments of 6, 5.5, 4.5 and 3.5 mA (segment 3 turns on first), one for
 * each trim section that is not parked, so the current grows from band 0 to
 * band 15 with the tank's loss and the swing varies less across bands. A parked
-* bit opens the pmos from the tail base and grounds the segment's base; the pmos
-* carries only base current, and nothing switches in an emitter.
+* bit opens the pmos from the tail base, and 100 kohm to the bit's complement
+* then holds the segment's base at ground. An nmos shunt there conducted
+* together with the pmos for a few ps at every park edge and pulled the tail
+* base down. While the segment runs, the resistor feeds b 1 to 4 uA from the
+* complement's high level. Nothing switches in an emitter.
 xqs0 tail s0 es0 gnd npn13G2 Nx=6
 xrs0 es0 gnd gnd rppd w=24.1u l=1u b=0
 xps0 b park0 s0 vcc sg13_lv_pmos w=10u l=0.13u ng=2 as=2.9p ad=2.9p ps=21.2u pd=21.2u
-xns0 s0 park0 gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+xrp0 s0 parkb0 gnd rppd w=0.5u l=48u b=3
 xqs1 tail s1 es1 gnd npn13G2 Nx=6
 xrs1 es1 gnd gnd rppd w=22.1u l=1u b=0
 xps1 b park1 s1 vcc sg13_lv_pmos w=10u l=0.13u ng=2 as=2.9p ad=2.9p ps=21.2u pd=21.2u
-xns1 s1 park1 gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+xrp1 s1 parkb1 gnd rppd w=0.5u l=48u b=3
 xqs2 tail s2 es2 gnd npn13G2 Nx=5
 xrs2 es2 gnd gnd rppd w=18.1u l=1u b=0
 xps2 b park2 s2 vcc sg13_lv_pmos w=10u l=0.13u ng=2 as=2.9p ad=2.9p ps=21.2u pd=21.2u
-xns2 s2 park2 gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+xrp2 s2 parkb2 gnd rppd w=0.5u l=48u b=3
 xqs3 tail s3 es3 gnd npn13G2 Nx=4
 xrs3 es3 gnd gnd rppd w=14.1u l=1u b=0
 xps3 b park3 s3 vcc sg13_lv_pmos w=10u l=0.13u ng=2 as=2.9p ad=2.9p ps=21.2u pd=21.2u
-xns3 s3 park3 gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+xrp3 s3 parkb3 gnd rppd w=0.5u l=48u b=3
 
 * trickle, about 20 uA while en is low: the pair's emitters (and the 3 pF C_T
 * of the core) then sit within 0.2 V of their running level, so the tail does

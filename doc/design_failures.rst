@@ -115,6 +115,36 @@ parallel resistance at band 0 is about twice that at band 15 (5.0 against
 The tail now adds a segment for each trim section that is not parked, from
 9.6 mA at bands 0 to 3 to 29.8 mA at bands 14 and 15.
 
+Tail segment shunts crowbarred the tail base
+--------------------------------------------
+
+Each tail segment had a pmos from the tail base and an nmos shunt to ground,
+both gated by the park bit. Through a 50 ps edge of that bit both conduct for a
+few picoseconds, so every park change pulled the always-on tail device's base
+down with it. The shunt is now a 100 kohm rppd to the bit's complement, which
+holds a parked segment's base at ground and feeds the tail base 1 to 4 uA while
+the segment runs. The core current moved by less than 1 % at every corner
+(bias bench, 30.04 mA at tt and 26.57 mA at ss_cold against 29.83 and 26.50),
+and the tail has four fewer PSP devices to evaluate.
+
+Prescaler input past 1.6 V after a release
+------------------------------------------
+
+At two crossings of the corners (ss MOS at 0 C and 1.575 V with wcs passives,
+and tt with wcs passives) the input pair of pre_input passed the npn13G2's
+Vce limit, 1.60 to 1.67 V, within 0.15 ns of each release of the freeze. At a
+release frzp is switched down in about 50 ps while frzn, and the pair's bases
+behind their 1.6 kohm bias, rise passively over about 150 ps. For that moment
+no base is high, the emitters fell to 0.22 V, the tail device saturated, and
+with its current gone the load's common node rose from 1.72 to 1.90 V. A
+keep-alive device with its base at 0.48 vpre, between the running bases and the
+frozen frzp, now holds the emitters up through the gap and carries the tail
+into the common load node, so the loads see no step. The prescaler bench reads
+0 warnings at both crossings and at the five corners, with the same freeze slip
+as before. A MIM kick from the local inverter onto frzn was tried first; it cut
+the warnings to 3 but rose again with a larger cap (4 and 10) and changed the
+slip.
+
 Varactor gates and bank switches past 1.6 V
 -------------------------------------------
 
@@ -295,8 +325,28 @@ the same way at the two low-supply corners, ss_cold (295.15 ns) and lowf_hot
 
 The stop follows the end of the output bridges' ramps wherever the delays put
 it, while stepped sources and a digital source through the same bridge run
-clean, so the cause lies in how the cosim's events meet the analog steps. The
-calibration row stays open at those two corners (pending).
+clean, so the cause lies in how the cosim's events meet the analog steps.
+
+Four more attempts were run to the stop on 2026-12-23, each a full main bench:
+
+- Sparse 1.3 in place of KLU at ss_cold: stops at the same 295.15 ns, so the
+  static pivoting of KLU is not the cause;
+- the tail segments' crowbar removed (see the note on the tail segment shunts)
+  and the timeline started 13 ns earlier: stops at 282.15 ns at ss_cold and
+  262.15 ns at lowf_hot, the freeze release of the fifth trial and the freeze of
+  the fourth;
+- with the prescaler input's keep-alive as well (see the note on the prescaler
+  input): both corners stop at 282.15 ns, the freeze release of the fifth trial;
+- the coil's centre tap raised from 10/11 to 20/21 of vcc, which gives the tail
+  device about 60 mV more Vce (0.25 V at ss_cold with the core off, the least of
+  the five corners): stops at 282.15 ns at ss_cold, so the tail's headroom is
+  not the cause either, and the tap stays at 10/11.
+
+In each the time step falls to 1.25e-24 s at the end of a bridge ramp, with
+Newton failing in the always-on tail device at any step size, which points at
+the exchange between the cosim and the analog solution at that instant rather
+than at the circuit. The calibration row stays open at those two corners
+(pending).
 
 Output vectors of the cosim wider than 32 bits
 ----------------------------------------------

@@ -16,14 +16,14 @@ block is a hand-written transistor netlist.
 ```
  vcc 1.5 V                                        vpre 2.5 V                  vddd 1.2 V
     |                                                  |                           |
-  coil_tank (38 pH a side) -- bp/bn ----+------- pre_input -- cml_div2 x6 -- cml2cmos x5 --> div64, res[3:0]
+  coil_tank (38 pH a side) -- bp/bn ----+------- pre_input -- cml_div2 x6 -- cml2cmos x4 --> div64 (res[3]), res[2:0]
     | centre tap (20 ohm)      |        |          ^ frzp/frzn                               |
     | vbias         vco_core (C_T 3 pF)            cmos2cml <-- frz ----------- waltz_cal (SystemVerilog)
     |                          | ep/en                                               ^ clk_ref 100 MHz
     |          varactor, cap_bank across ep/en <-- bank_on/off[14:0], park/tune[3:0] -/   target, long, start
     |          (var_bias: vgh, vgl)   ^ vtune
   vco_tail -- tail -- coil_emit (500 pH)
-    ^ en, park[3:0]
+    ^ en, park/parkb[3:0]
     |
   out_buffer (on bp/bn) --> outp/outn (1 pF series cap_cmim) --> 50 ohm each side
 ```
@@ -113,7 +113,9 @@ and Verilator):
 
 Both install the Python packages they import and build the d_cosim library of
 the logic from source. `make signoff` runs the whole sign-off, and
-`.ci/run` does what CI does.
+`.ci/run` does what CI does. `make crossings` runs the short benches at ten
+crossings of the process, supply, temperature and passive ranges, outside CI
+(`doc/crossings.rst`).
 
 ## Files
 
@@ -125,4 +127,5 @@ the logic from source. `make signoff` runs the whole sign-off, and
 | `waltz/` | measurement code of the post steps: frequency, counts, band figures, Leeson estimate, safe-operating-area count |
 | `tests/` | pytest, the logic testbench, test decks (`cases/`) and planted faults (`faults/`) |
 | `signoff/` | the configuration, the locked limits and the pending list |
-| `doc/` | design review, design failures, band plan and run times |
+| `crossings/` | the configuration of the crossings run, outside CI |
+| `doc/` | design review, design failures, band plan, crossings and run times |
