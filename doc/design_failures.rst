@@ -345,8 +345,16 @@ Four more attempts were run to the stop on 2026-12-23, each a full main bench:
 In each the time step falls to 1.25e-24 s at the end of a bridge ramp, with
 Newton failing in the always-on tail device at any step size, which points at
 the exchange between the cosim and the analog solution at that instant rather
-than at the circuit. The calibration row stays open at those two corners
-(pending).
+than at the circuit.
+
+In the CI run of 898401e, with the keep-alive and the trimmed bank units, the
+tt run stopped the same way at 282.15 ns (in the output buffer's follower),
+while the same bench without the keep-alive had calibrated at tt (band 8, 322
+MHz, 78.8 mW). ff_hot and highf_cold calibrated (279 and 403 MHz). The freeze
+release of the fifth trial is where the keep-alive acts, so it moves the
+exchange at that instant; the keep-alive stays because it mends a real
+overstress at the crossings. calibrates_typical, power and calibrates stay
+open (pending).
 
 Output vectors of the cosim wider than 32 bits
 ----------------------------------------------

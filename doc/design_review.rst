@@ -112,7 +112,7 @@ reading its netlists, benches and measurement code, with three points
 checked by simulation (a half-circuit AC probe of the core, a 10 ns run of
 band 15 at lowf_hot, and a sign-off run on a clean clone). The architecture
 changed as a result (tuning on the emitters), and the new design had the same
-kind of review. Status is from the CI run of commit d1815fd (all benches at
+kind of review. Status is from the CI run of commit 898401e (all benches at
 five corners, schematic) named in the README.
 
 .. list-table::
@@ -134,8 +134,8 @@ five corners, schematic) named in the README.
        side at 0.47 mA per Nx. A 20 ohm rppd in the centre-tap feed damps the
        common mode, which the emitter tuning leaves without capacitance.
      - Project rows ``core_margin`` (at least 2 at band 15, vtune 0.3 V) and
-       ``core_common_mode`` (core bench), ``startup``. Open: core_margin 2.20
-       at tt, 1.17 at lowf_hot (pending); common mode and start-up met.
+       ``core_common_mode`` (core bench), ``startup``. Open: core_margin 2.21
+       at tt, 1.18 at lowf_hot (pending); common mode and start-up met.
    * - R3-2
      - serious
      - The lower gate tap at 0.75 vcc and an upper one that follows vcc move the
@@ -145,7 +145,7 @@ five corners, schematic) named in the README.
        level from a peaking current source, with no vcc term (var_bias).
      - varbias bench (small-signal centre and its supply shift); project rows
        ``tuning_centre_low`` and ``tuning_centre_high`` (tune), and
-       ``half_span_margin``. Half-span margin met at five corners (0.65 MHz at
+       ``half_span_margin``. Half-span margin met at five corners (7.3 MHz at
        ff_hot) after the boundary units were cut; centre up to 0.824 V at
        highf_cold (pending).
    * - R3-3
@@ -198,9 +198,11 @@ five corners, schematic) named in the README.
        order, checked in the cosim smoke test and in the main bench, with
        200 ohm between the logic and each line and Gear integration (design
        failure notes).
-     - ``calibrates_typical``, ``calibrates``, ``power``. Met at tt (180 MHz,
-       79 mW), ff_hot and highf_cold; no figure at ss_cold and lowf_hot, where
-       the run still stops at the end of a logic edge (pending).
+     - ``calibrates_typical``, ``calibrates``, ``power``. Met at ff_hot (279
+       MHz) and highf_cold (403 MHz); no figure at tt, ss_cold and lowf_hot,
+       where the run stops at 282 ns, the end of the logic edge that releases
+       the freeze for the fifth trial (pending). Without the prescaler input's
+       keep-alive it calibrated at tt (322 MHz, 78.8 mW).
    * - R3-9
      - moderate
      - The prescaler is tested only at 0.45 V a side.
@@ -215,9 +217,9 @@ five corners, schematic) named in the README.
        minutes.
      - Fewer static OSDI devices, settled readings in one transient a band,
        KLU in the decks without .noise.
-     - doc/runtime.rst. Open: now that the main bench runs to the end it
-       takes 23 to 52 minutes a corner, and the CI run of d1815fd took 271
-       core-minutes against 150 (pending).
+     - doc/runtime.rst. Open: the CI run of 898401e took about 183
+       core-minutes against 150, the main bench 15 to 38 minutes a corner
+       (pending).
    * - R3-11
      - moderate
      - The Leeson estimate takes an 85 to 96 MHz flicker corner from the tail

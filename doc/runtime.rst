@@ -78,6 +78,10 @@ Trapezoidal integration at 1 ps stays. Looser Newton tolerances (vntol 1e-5 or
 Per bench
 ---------
 
+From the CI run of commit 898401e on a clean clone (8 cores, up to eight runs
+at once). The time of each run is from its deck being written to its log's last
+line, one thread on one core.
+
 .. list-table::
    :header-rows: 1
 
@@ -93,42 +97,42 @@ Per bench
      - ff_hot=0.0 highf_cold=0.0 lowf_hot=0.0 ss_cold=0.0 tt=0.0
    * - core
      - 5
-     - 0.3
-     - 0.1
-     - ff_hot=0.1 highf_cold=0.0 lowf_hot=0.1 ss_cold=0.0 tt=0.0
+     - 0.2
+     - 0.0
+     - ff_hot=0.0 highf_cold=0.0 lowf_hot=0.0 ss_cold=0.0 tt=0.0
    * - main
      - 5
-     - 175.2
-     - 51.5
-     - ff_hot=38.5 highf_cold=51.5 lowf_hot=23.1 ss_cold=26.7 tt=35.4
+     - 115.0
+     - 37.7
+     - ff_hot=27.1 highf_cold=37.7 lowf_hot=15.4 ss_cold=17.5 tt=17.3 (tt, ss_cold and lowf_hot stopped at 282 ns)
    * - match
      - 20
-     - 10.5
-     - 0.7
-     - 20 samples at tt, 0.4 to 0.7 each
+     - 7.6
+     - 0.4
+     - 20 samples at tt, 0.3 to 0.4 each
    * - pnoise
      - 5
-     - 4.7
-     - 1.3
-     - ff_hot=1.0 highf_cold=1.3 lowf_hot=0.9 ss_cold=0.8 tt=0.8
+     - 3.4
+     - 0.8
+     - ff_hot=0.8 highf_cold=0.8 lowf_hot=0.7 ss_cold=0.7 tt=0.5
    * - prescaler
      - 5
-     - 8.4
-     - 2.4
-     - ff_hot=1.9 highf_cold=1.5 lowf_hot=2.4 ss_cold=1.4 tt=1.2
+     - 5.8
+     - 1.5
+     - ff_hot=1.5 highf_cold=1.2 lowf_hot=1.1 ss_cold=1.1 tt=1.0
    * - startup
      - 5
-     - 7.6
-     - 1.7
-     - ff_hot=1.7 highf_cold=1.7 lowf_hot=1.3 ss_cold=1.3 tt=1.5
+     - 4.7
+     - 1.0
+     - ff_hot=1.0 highf_cold=0.9 lowf_hot=1.0 ss_cold=0.9 tt=0.9
    * - tune
      - 5
-     - 61.5
-     - 20.9
-     - ff_hot=8.3 highf_cold=11.4 lowf_hot=9.2 ss_cold=20.9 tt=11.8
+     - 44.7
+     - 14.8
+     - ff_hot=6.8 highf_cold=8.2 lowf_hot=6.1 ss_cold=14.8 tt=8.8
    * - faults
      - 2
-     - 2.2
+     - 1.6
      - 
      - prescaler hold row at five corners, logic testbench
 
@@ -136,28 +140,31 @@ Per bench
 Budget
 ------
 
-The CI run of commit d1815fd on a clean clone took 270.6 core-minutes (the sum
-of the runs is 268.4 plus 2.2 for the faults), 54 minutes of wall time on 8
-cores. The time of each run is from its deck being written to its log's last
-line, one thread on one core, with up to eight runs sharing the machine.
+The CI run of 898401e took about 183 core-minutes (181.5 in the runs and 1.6
+for the faults), 43 minutes of wall time on 8 cores, against 271 for the run of
+d1815fd. The budget of 150 core-minutes is still missed (``ci_two_core_budget``
+in signoff/pending), and three of the five main runs stopped at 282 ns, so a
+main bench that runs to the end at every corner would take more: the two that
+did took 27 and 38 minutes.
 
-The budget of 150 core-minutes, and 40 minutes for one run, is missed
-(``ci_two_core_budget`` in signoff/pending). Now that the main bench runs to the
-end it takes 35 minutes at tt and up to 52 at highf_cold; at ss_cold and
-lowf_hot it stops near 290 ns, so a complete run there would take longer. Its
-389 ns at a 1 ps step are about 390 thousand time points at 3.6 Newton
-iterations each, whatever the calibration does, so only a cheaper circuit
-evaluation shortens it.
+Attempts on the budget:
 
-Three attempts on the budget, with the figures above:
-
-- Settling: the trims' park gates were widened, and the tune bench now settles
-  most bands in their first run; tune fell from 84 to 62 core-minutes.
+- Settling: the trims' park gates were widened, and the tune bench settles most
+  bands in their first run; tune fell from 84 to 62 core-minutes.
 - Newton tolerances: looser vntol, abstol and reltol saved 1 to 5 % of the
   iterations; not taken.
 - Integration: Gear of order 3 or 4 at 2 to 3 ps halves the time points but
   reads the frequency 2 to 4 % low; not taken.
+- Fewer devices and a shorter main run: the tail's four nmos shunts became rppd
+  pull-downs, the duplicate converter of the sixth stage was removed (div64 is
+  the residue's top bit), and the main bench starts its first window 13 ns
+  earlier and skips the reading at 0.75 V, 370 ns in all against 389. The main
+  run at tt on its own took 24.7 minutes (1482 s, 372 thousand time points at
+  3.6 Newton iterations each) against 35 in the CI run of d1815fd; tune fell to
+  45 core-minutes.
 
-The devices that hold only a DC level are the lever left: in the swap study
-above, the tail's and the varactor's sg13_lv devices and rppd resistors each
-take 5 to 31 % of the fixture's time, and the bank's 60 bias resistors 13 %.
+A profile of 12 ns of the main bench at tt (perf, 499 Hz) puts 26 % of the time
+in the PSP model's evaluation, 20 % in libm (mostly pow, called by the compact
+models), 6 % in r3_cmc and 44 % in ngspice itself (VBIC and the KLU solve).
+The devices left that hold only a DC level (bias strings, the bank's 60 bias
+resistors, static transmission gates) are the next lever.

@@ -31,31 +31,32 @@ block is a hand-written transistor netlist.
 ## Results
 
 The table is the sign-off's own (`build/signoff/waltz_tank/spec/table.md`) from
-the CI run of `.ci/run` on a clean clone on 2026-12-23 (commit d1815fd, 271
-core-minutes, 54 minutes on 8 cores); the sign-off run of b1a6db2, with the same
-decks and cells, gave the same table. Every figure comes from the schematic netlists with estimated wire
-loads; no block is drawn yet. The whole-circuit calibration has figures at tt,
-ff_hot and highf_cold (180, 315 and 348 MHz of hold margin) and none at the two
-low-supply corners, where the main bench stops on 'timestep too small' at the
-end of a logic edge (see the design failure notes).
+the CI run of `.ci/run` on a clean clone on 2026-12-23 (commit 898401e, about
+183 core-minutes, 43 minutes on 8 cores). Every figure comes from the schematic
+netlists with estimated wire loads; no block is drawn yet. The whole-circuit
+calibration has figures at ff_hot and highf_cold (279 and 403 MHz of hold
+margin) and none at tt, ss_cold and lowf_hot, where the main bench stops on
+'timestep too small' at the end of the logic edge that releases the freeze for
+the fifth trial. Without the prescaler input's keep-alive the same bench
+calibrated at tt (band 8, 322 MHz, 78.8 mW); see the design failure notes.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Whole circuit, 40 ns counts, vtune held at 0.75 V, calibrates to 26.0 GHz: the band picked holds 26.0 GHz within 0.3 to 1.2 V (margin) | at least 0 | 180.22 | MHz | tt | 180.22 | 180.22 | met on the schematic |
+| Whole circuit, 40 ns counts, vtune held at 0.75 V, calibrates to 26.0 GHz: the band picked holds 26.0 GHz within 0.3 to 1.2 V (margin) | at least 0 |  | MHz |  |  |  | not measured |
 | The same calibration at every corner | at least 0 |  | MHz |  |  |  | not measured |
-| Power from every rail of the transistor circuit while calibrating | at most 120 | 79.043 | mW | tt | 79.043 | 79.043 | met on the schematic |
-| Lowest frequency that some band reaches within 0.3 to 1.2 V | at most 24 | 23.745 | GHz | highf_cold | 21.664 | 23.745 | met on the schematic |
-| Highest frequency that some band reaches within 0.3 to 1.2 V | at least 28 | 28.822 | GHz | lowf_hot | 28.822 | 30.768 | met on the schematic |
-| Least overlap of adjacent bands, as a share of the wider band's span | at least 30 | 40.399 | % | ff_hot | 40.399 | 48.403 | met on the schematic |
-| Least mean KVCO over 0.4 to 1.1 V, over every band | at least 0.5 | 0.90286 | GHz/V | highf_cold | 0.90286 | 1.0787 | met on the schematic |
-| Greatest mean KVCO over 0.4 to 1.1 V, over every band | at most 1.2 | 1.4061 | GHz/V | ss_cold | 1.1209 | 1.4061 | missed on the schematic |
-| Output into 50 ohm, the weaker side, over every band and tuning point | at least -6 | -11.064 | dBm | lowf_hot | -11.064 | -2.956 | missed on the schematic |
-| Stretch: 0 dBm output per side | at least 0 | -11.064 | dBm | lowf_hot | -11.064 | -2.956 | missed on the schematic (stretch) |
-| Phase noise at 10 MHz offset from 26 GHz (estimate: extracted tank Q, .noise, Leeson) | at most -110 | -119.02 | dBc/Hz | lowf_hot | -127.9 | -119.02 | met on the schematic |
-| Stretch: phase noise at 1 MHz offset (estimate) | at most -95 | -92.585 | dBc/Hz | lowf_hot | -104.78 | -92.585 | missed on the schematic (stretch) |
-| Amplitude reaches 90% of final within 3 ns of enable, lowest band | at most 3 | 1.3785 | ns | lowf_hot | 0.84362 | 1.3785 | met on the schematic |
-| Band-centre frequency under mismatch: in each sample the band nearest 26.0 GHz at 0.75 V holds it within 0.3 to 1.2 V | at least 0 | 191.14 | MHz | tt sample 19 | 191.14 | 479.95 | met on the schematic |
-| Tail current under mismatch: each side still gives at least -6 dBm into 50 ohm | at least -6 | -4.6383 | dBm | tt sample 12 | -4.6383 | -2.0387 | met on the schematic |
+| Power from every rail of the transistor circuit while calibrating | at most 120 |  | mW |  |  |  | not measured |
+| Lowest frequency that some band reaches within 0.3 to 1.2 V | at most 24 | 23.776 | GHz | highf_cold | 21.703 | 23.776 | met on the schematic |
+| Highest frequency that some band reaches within 0.3 to 1.2 V | at least 28 | 28.86 | GHz | lowf_hot | 28.86 | 30.808 | met on the schematic |
+| Least overlap of adjacent bands, as a share of the wider band's span | at least 30 | 40.27 | % | ff_hot | 40.27 | 48.312 | met on the schematic |
+| Least mean KVCO over 0.4 to 1.1 V, over every band | at least 0.5 | 0.91314 | GHz/V | highf_cold | 0.91314 | 1.089 | met on the schematic |
+| Greatest mean KVCO over 0.4 to 1.1 V, over every band | at most 1.2 | 1.4144 | GHz/V | ss_cold | 1.1247 | 1.4144 | missed on the schematic |
+| Output into 50 ohm, the weaker side, over every band and tuning point | at least -6 | -11.086 | dBm | lowf_hot | -11.086 | -2.9494 | missed on the schematic |
+| Stretch: 0 dBm output per side | at least 0 | -11.086 | dBm | lowf_hot | -11.086 | -2.9494 | missed on the schematic (stretch) |
+| Phase noise at 10 MHz offset from 26 GHz (estimate: extracted tank Q, .noise, Leeson) | at most -110 | -119 | dBc/Hz | lowf_hot | -127.9 | -119 | met on the schematic |
+| Stretch: phase noise at 1 MHz offset (estimate) | at most -95 | -92.487 | dBc/Hz | lowf_hot | -104.79 | -92.487 | missed on the schematic (stretch) |
+| Amplitude reaches 90% of final within 3 ns of enable, lowest band | at most 3 | 1.3115 | ns | lowf_hot | 0.80039 | 1.3115 | met on the schematic |
+| Band-centre frequency under mismatch: in each sample the band nearest 26.0 GHz at 0.75 V holds it within 0.3 to 1.2 V | at least 0 | 32.176 | MHz | tt sample 12 | 32.176 | 480.31 | met on the schematic |
+| Tail current under mismatch: each side still gives at least -6 dBm into 50 ohm | at least -6 | -3.7346 | dBm | tt sample 1 | -3.7346 | -1.5341 | met on the schematic |
 | 80 ns counts: 40 targets from 24.5 to 27.5 GHz each land in a band that holds them within 0.3 to 1.2 V (model) | at least 40 |  | targets |  |  |  | not measured |
 | Longest of those calibrations (model) | at most 1000 |  | ns |  |  |  | not measured |
 | Failures of the self-checking bench of the logic around the model | at most 0 |  | failures |  |  |  | not measured |
@@ -65,21 +66,21 @@ end of a logic edge (see the design failure notes).
 | Period of the /64 clock that timing is closed at | at most 2 |  | ns |  |  |  | not measured |
 | Worst setup and hold slack at the slow corner with 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Worst setup and hold slack at the fast corner with 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Each half of every band, less half a step and one 40 ns count plus 25 MHz, so the nearest pick always holds its target | at least 0 | 0.65 | MHz | ff_hot | 0.65 | 94.1 | met on the schematic |
-| Division ratio of the prescaler at the highest VCO frequency, 31.6 GHz | at least 63.9, at most 64.1 | 63.993 | ratio | ss_cold | 63.993 | 63.994 | met on the schematic |
+| Each half of every band, less half a step and one 40 ns count plus 25 MHz, so the nearest pick always holds its target | at least 0 | 7.3 | MHz | ff_hot | 7.3 | 94.35 | met on the schematic |
+| Division ratio of the prescaler at the highest VCO frequency, 31.6 GHz | at least 63.9, at most 64.1 | 63.992 | ratio | ss_cold | 63.992 | 63.994 | met on the schematic |
 | State changes of the frozen prescaler at 31.6 GHz input | at most 0 | 0 | errors | tt | 0 | 0 | met on the schematic |
-| Net negative conductance of the tank over its loss with the core off, band 15, vtune 0.3 V (AC probe) | at least 2 | 1.1714 | ratio | lowf_hot | 1.1714 | 3.3433 | missed on the schematic |
+| Net negative conductance of the tank over its loss with the core off, band 15, vtune 0.3 V (AC probe) | at least 2 | 1.1776 | ratio | lowf_hot | 1.1776 | 3.3707 | missed on the schematic |
 | Common-mode resonances of the tank with negative conductance, 1 to 200 GHz (AC probe) | at most 0 | 0 | resonances | tt | 0 | 0 | met on the schematic |
-| Core current at band 15, 0.85 to 1.2 times its 29.8 mA at tt | at least 25.3, at most 35.7 | 26.258 | mA | lowf_hot | 26.258 | 33.552 | met on the schematic |
-| Voltage across the tail at band 15 | at least 0.3 | 0.34209 | V | ss_cold | 0.34209 | 0.5493 | met on the schematic |
-| The tail's self-biased loop after a supply ramp from 0 V: distance of its node from the operating point (a dead loop reads about 900 mV) | at least -100, at most 100 | -19.674 | mV | highf_cold | -19.674 | -13.995 | met on the schematic |
+| Core current at band 15, 0.85 to 1.2 times its 29.8 mA at tt | at least 25.3, at most 35.7 | 26.361 | mA | lowf_hot | 26.361 | 33.966 | met on the schematic |
+| Voltage across the tail at band 15 | at least 0.3 | 0.34175 | V | ss_cold | 0.34175 | 0.54766 | met on the schematic |
+| The tail's self-biased loop after a supply ramp from 0 V: distance of its node from the operating point (a dead loop reads about 900 mV) | at least -100, at most 100 | -19.2 | mV | highf_cold | -19.2 | -14.002 | met on the schematic |
 | npn13G2 past vce_max or vbe_max (ngspice) and sg13_lv gate past 1.6 V, tank and buffer, every band and tuning point | at most 0 | 36 | warnings | highf_cold | 2 | 36 | missed on the schematic |
 | npn13G2 past vce_max or vbe_max (ngspice) and sg13_lv gate past 1.6 V in the prescaler | at most 0 | 0 | warnings | tt | 0 | 0 | met on the schematic |
-| vtune at which each band reaches the mean of its 0.3 and 1.2 V frequencies, lowest band | at least 0.7 | 0.73426 | V | lowf_hot | 0.73426 | 0.78509 | met on the schematic |
-| The same centre, highest band | at most 0.8 | 0.82403 | V | highf_cold | 0.77915 | 0.82403 | missed on the schematic |
-| Smallest tank swing per side, at least 3 dB above the 0.25 V the prescaler is proven at | at least 0.354 | 0.20711 | V | lowf_hot | 0.20711 | 0.48308 | missed on the schematic |
-| Division ratio at 31.6 GHz with 0.25 V per side | at least 63.9, at most 64.1 | 63.994 | ratio | ss_cold | 63.994 | 63.995 | met on the schematic |
-| Division ratio at 22.0 GHz with 0.25 V per side | at least 63.9, at most 64.1 | 63.995 | ratio | ss_cold | 63.995 | 63.996 | met on the schematic |
+| vtune at which each band reaches the mean of its 0.3 and 1.2 V frequencies, lowest band | at least 0.7 | 0.73475 | V | lowf_hot | 0.73475 | 0.78507 | met on the schematic |
+| The same centre, highest band | at most 0.8 | 0.82485 | V | highf_cold | 0.77932 | 0.82485 | missed on the schematic |
+| Smallest tank swing per side, at least 3 dB above the 0.25 V the prescaler is proven at | at least 0.354 | 0.20666 | V | lowf_hot | 0.20666 | 0.48371 | missed on the schematic |
+| Division ratio at 31.6 GHz with 0.25 V per side | at least 63.9, at most 64.1 | 63.993 | ratio | ss_cold | 63.993 | 63.995 | met on the schematic |
+| Division ratio at 22.0 GHz with 0.25 V per side | at least 63.9, at most 64.1 | 63.994 | ratio | ss_cold | 63.994 | 63.995 | met on the schematic |
 
 Rows that are missed, and parts that are not built yet (the drawn core,
 varactor and bank, the Verilog-A model, the logic flow), stand in
@@ -101,8 +102,8 @@ last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
 means that every miss is on the list in `signoff/pending`, which is printed at
 the end of every CI run.
 
-Run the typical calibration (the main bench at tt; in the CI run of d1815fd it
-took 35 minutes of one core):
+Run the typical calibration (the main bench at tt; in the CI run of 898401e it
+took 17 minutes of one core, stopping at 282 ns):
 
     make main
 
