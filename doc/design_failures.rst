@@ -347,8 +347,9 @@ Newton failing in the always-on tail device at any step size, which points at
 the exchange between the cosim and the analog solution at that instant rather
 than at the circuit.
 
-In the CI run of 898401e, with the keep-alive and the trimmed bank units, the
-tt run stopped the same way at 282.15 ns (in the output buffer's follower),
+In the CI runs of 898401e and 0400b01 (the same cells and decks), with the
+keep-alive and the trimmed bank units, the tt run stopped the same way at
+282.15 ns (in the output buffer's follower),
 while the same bench without the keep-alive had calibrated at tt (band 8, 322
 MHz, 78.8 mW). ff_hot and highf_cold calibrated (279 and 403 MHz). The freeze
 release of the fifth trial is where the keep-alive acts, so it moves the

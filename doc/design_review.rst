@@ -112,7 +112,7 @@ reading its netlists, benches and measurement code, with three points
 checked by simulation (a half-circuit AC probe of the core, a 10 ns run of
 band 15 at lowf_hot, and a sign-off run on a clean clone). The architecture
 changed as a result (tuning on the emitters), and the new design had the same
-kind of review. Status is from the CI run of commit 898401e (all benches at
+kind of review. Status is from the CI run of commit 0400b01 (all benches at
 five corners, schematic) named in the README.
 
 .. list-table::
@@ -217,9 +217,9 @@ five corners, schematic) named in the README.
        minutes.
      - Fewer static OSDI devices, settled readings in one transient a band,
        KLU in the decks without .noise.
-     - doc/runtime.rst. Open: the CI run of 898401e took about 183
-       core-minutes against 150, the main bench 15 to 38 minutes a corner
-       (pending).
+     - doc/runtime.rst. The CI run of 0400b01 took about 182 core-minutes,
+       37.5 for the longest run, inside 190 and 40; open against this stage's
+       150 (pending), with the main bench at 15 to 38 minutes a corner.
    * - R3-11
      - moderate
      - The Leeson estimate takes an 85 to 96 MHz flicker corner from the tail

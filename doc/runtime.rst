@@ -78,8 +78,8 @@ Trapezoidal integration at 1 ps stays. Looser Newton tolerances (vntol 1e-5 or
 Per bench
 ---------
 
-From the CI run of commit 898401e on a clean clone (8 cores, up to eight runs
-at once). The time of each run is from its deck being written to its log's last
+From the CI run of commit 0400b01 on a clean clone with an empty HOME (8 cores,
+up to eight runs at once), which ended SIGNOFF OPEN. The time of each run is from its deck being written to its log's last
 line, one thread on one core.
 
 .. list-table::
@@ -102,9 +102,9 @@ line, one thread on one core.
      - ff_hot=0.0 highf_cold=0.0 lowf_hot=0.0 ss_cold=0.0 tt=0.0
    * - main
      - 5
-     - 115.0
-     - 37.7
-     - ff_hot=27.1 highf_cold=37.7 lowf_hot=15.4 ss_cold=17.5 tt=17.3 (tt, ss_cold and lowf_hot stopped at 282 ns)
+     - 113.9
+     - 37.5
+     - ff_hot=26.6 highf_cold=37.5 lowf_hot=15.4 ss_cold=17.3 tt=17.1 (tt, ss_cold and lowf_hot stopped at 282 ns)
    * - match
      - 20
      - 7.6
@@ -114,7 +114,7 @@ line, one thread on one core.
      - 5
      - 3.4
      - 0.8
-     - ff_hot=0.8 highf_cold=0.8 lowf_hot=0.7 ss_cold=0.7 tt=0.5
+     - ff_hot=0.8 highf_cold=0.8 lowf_hot=0.6 ss_cold=0.6 tt=0.5
    * - prescaler
      - 5
      - 5.8
@@ -122,17 +122,17 @@ line, one thread on one core.
      - ff_hot=1.5 highf_cold=1.2 lowf_hot=1.1 ss_cold=1.1 tt=1.0
    * - startup
      - 5
-     - 4.7
+     - 4.6
      - 1.0
-     - ff_hot=1.0 highf_cold=0.9 lowf_hot=1.0 ss_cold=0.9 tt=0.9
+     - ff_hot=1.0 highf_cold=0.9 lowf_hot=0.9 ss_cold=0.9 tt=0.9
    * - tune
      - 5
-     - 44.7
+     - 44.5
      - 14.8
-     - ff_hot=6.8 highf_cold=8.2 lowf_hot=6.1 ss_cold=14.8 tt=8.8
+     - ff_hot=6.8 highf_cold=8.1 lowf_hot=6.1 ss_cold=14.8 tt=8.8
    * - faults
      - 2
-     - 1.6
+     - 1.7
      - 
      - prescaler hold row at five corners, logic testbench
 
@@ -140,12 +140,15 @@ line, one thread on one core.
 Budget
 ------
 
-The CI run of 898401e took about 183 core-minutes (181.5 in the runs and 1.6
-for the faults), 43 minutes of wall time on 8 cores, against 271 for the run of
-d1815fd. The budget of 150 core-minutes is still missed (``ci_two_core_budget``
-in signoff/pending), and three of the five main runs stopped at 282 ns, so a
-main bench that runs to the end at every corner would take more: the two that
-did took 27 and 38 minutes.
+The CI run of 0400b01 took about 182 core-minutes of sign-off CPU (180.1 in the
+runs and 1.7 for the faults) and 40 minutes of wall time on 8 cores; the run of
+898401e, with the same cells and decks, took about 183. The longest single run
+was the main bench at highf_cold, 37.5 minutes. That is inside the two-core
+budget of 190 core-minutes in all and 40 minutes for one run. The tighter
+budget of this stage, 150 core-minutes, is still missed
+(``ci_two_core_budget`` in signoff/pending). Three of the five main runs
+stopped at 282 ns, so a main bench that runs to the end at every corner would
+take more: the two that did took 27 and 38 minutes.
 
 Attempts on the budget:
 

@@ -6,7 +6,8 @@ npn13G2 pair (four Nx=8 a side) resonates a lumped coil (38 pH a side, Q 15)
 through a 3 pF base-emitter MIM. Its tuning sits in the Colpitts feedback,
 across the emitters: an sg13_lv MOS varactor, AC-coupled and biased from Vth
 replicas, and a 15-unit thermometer cap_cmim bank, which give 16 coarse bands.
-The tail current steps up with the band code, from about 10 to 30 mA, so that
+The tail current steps up with the band code, from 9.6 to 30.0 mA at tt (bias
+bench, schematic, in the CI run named under Results), so that
 the swing varies less across bands; there is no amplitude loop yet. An
 emitter-follower buffer drives 50 ohm per side. A CML divide-by-64 ripple prescaler counts the VCO, and a
 SystemVerilog FSM compares its counts with a 100 MHz reference at power-up, so
@@ -31,14 +32,17 @@ block is a hand-written transistor netlist.
 ## Results
 
 The table is the sign-off's own (`build/signoff/waltz_tank/spec/table.md`) from
-the CI run of `.ci/run` on a clean clone on 2026-12-23 (commit 898401e, about
-183 core-minutes, 43 minutes on 8 cores). Every figure comes from the schematic
+the CI run of `.ci/run` on a clean clone on 2026-12-23 (commit 0400b01, about
+182 core-minutes, 40 minutes on 8 cores); the CI run of 898401e, with the same
+cells and decks, gave the same table. Every figure comes from the schematic
 netlists with estimated wire loads; no block is drawn yet. The whole-circuit
 calibration has figures at ff_hot and highf_cold (279 and 403 MHz of hold
 margin) and none at tt, ss_cold and lowf_hot, where the main bench stops on
 'timestep too small' at the end of the logic edge that releases the freeze for
 the fifth trial. Without the prescaler input's keep-alive the same bench
-calibrated at tt (band 8, 322 MHz, 78.8 mW); see the design failure notes.
+calibrated at tt (band 8, 322 MHz, 78.8 mW, schematic, in a `signoff sim` run of
+the main bench on 2026-12-23 before the keep-alive was added); see the design
+failure notes.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -102,7 +106,7 @@ last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
 means that every miss is on the list in `signoff/pending`, which is printed at
 the end of every CI run.
 
-Run the typical calibration (the main bench at tt; in the CI run of 898401e it
+Run the typical calibration (the main bench at tt; in the CI run of 0400b01 it
 took 17 minutes of one core, stopping at 282 ns):
 
     make main
