@@ -80,216 +80,33 @@ foreach b 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
       * Gate-to-terminal voltages of the lv devices of the tank while the point
       * is read; ngspice does not check the PSP devices itself. The 50 ps steps
       * of the bench's tuning source kick the gates, which no loop filter does.
-      let d = abs(v(xvar.xmainh.gp))
-      meas tran m max d from=$&a0 to=$&t_end
-      let var_max = var_max + (m - var_max)*(m gt var_max)
-      let d = abs(v(xvar.xmainh.gp)-v(vtune))
-      meas tran m max d from=$&a0 to=$&t_end
-      let var_max = var_max + (m - var_max)*(m gt var_max)
-      let d = abs(v(xvar.xmainh.gn))
-      meas tran m max d from=$&a0 to=$&t_end
-      let var_max = var_max + (m - var_max)*(m gt var_max)
-      let d = abs(v(xvar.xmainh.gn)-v(vtune))
-      meas tran m max d from=$&a0 to=$&t_end
-      let var_max = var_max + (m - var_max)*(m gt var_max)
-      let d = abs(v(xvar.xmainl.gp))
-      meas tran m max d from=$&a0 to=$&t_end
-      let var_max = var_max + (m - var_max)*(m gt var_max)
-      let d = abs(v(xvar.xmainl.gp)-v(vtune))
-      meas tran m max d from=$&a0 to=$&t_end
-      let var_max = var_max + (m - var_max)*(m gt var_max)
-      let d = abs(v(xvar.xmainl.gn))
-      meas tran m max d from=$&a0 to=$&t_end
-      let var_max = var_max + (m - var_max)*(m gt var_max)
-      let d = abs(v(xvar.xmainl.gn)-v(vtune))
-      meas tran m max d from=$&a0 to=$&t_end
-      let var_max = var_max + (m - var_max)*(m gt var_max)
-      let d = abs(v(xvar.xtrim0h.gp))
-      meas tran m max d from=$&a0 to=$&t_end
-      let var_max = var_max + (m - var_max)*(m gt var_max)
-      let d = abs(v(xvar.xtrim0h.gp)-v(xvar.tune0))
-      meas tran m max d from=$&a0 to=$&t_end
-      let var_max = var_max + (m - var_max)*(m gt var_max)
-      let d = abs(v(xvar.xtrim0h.gn))
-      meas tran m max d from=$&a0 to=$&t_end
-      let var_max = var_max + (m - var_max)*(m gt var_max)
-      let d = abs(v(xvar.xtrim0h.gn)-v(xvar.tune0))
-      meas tran m max d from=$&a0 to=$&t_end
-      let var_max = var_max + (m - var_max)*(m gt var_max)
-      let d = abs(v(xvar.xtrim0l.gp))
-      meas tran m max d from=$&a0 to=$&t_end
-      let var_max = var_max + (m - var_max)*(m gt var_max)
-      let d = abs(v(xvar.xtrim0l.gp)-v(xvar.tune0))
-      meas tran m max d from=$&a0 to=$&t_end
-      let var_max = var_max + (m - var_max)*(m gt var_max)
-      let d = abs(v(xvar.xtrim0l.gn))
-      meas tran m max d from=$&a0 to=$&t_end
-      let var_max = var_max + (m - var_max)*(m gt var_max)
-      let d = abs(v(xvar.xtrim0l.gn)-v(xvar.tune0))
-      meas tran m max d from=$&a0 to=$&t_end
-      let var_max = var_max + (m - var_max)*(m gt var_max)
-      let d = abs(v(xvar.xtrim1h.gp))
-      meas tran m max d from=$&a0 to=$&t_end
-      let var_max = var_max + (m - var_max)*(m gt var_max)
-      let d = abs(v(xvar.xtrim1h.gp)-v(xvar.tune1))
-      meas tran m max d from=$&a0 to=$&t_end
-      let var_max = var_max + (m - var_max)*(m gt var_max)
-      let d = abs(v(xvar.xtrim1h.gn))
-      meas tran m max d from=$&a0 to=$&t_end
-      let var_max = var_max + (m - var_max)*(m gt var_max)
-      let d = abs(v(xvar.xtrim1h.gn)-v(xvar.tune1))
-      meas tran m max d from=$&a0 to=$&t_end
-      let var_max = var_max + (m - var_max)*(m gt var_max)
-      let d = abs(v(xvar.xtrim1l.gp))
-      meas tran m max d from=$&a0 to=$&t_end
-      let var_max = var_max + (m - var_max)*(m gt var_max)
-      let d = abs(v(xvar.xtrim1l.gp)-v(xvar.tune1))
-      meas tran m max d from=$&a0 to=$&t_end
-      let var_max = var_max + (m - var_max)*(m gt var_max)
-      let d = abs(v(xvar.xtrim1l.gn))
-      meas tran m max d from=$&a0 to=$&t_end
-      let var_max = var_max + (m - var_max)*(m gt var_max)
-      let d = abs(v(xvar.xtrim1l.gn)-v(xvar.tune1))
-      meas tran m max d from=$&a0 to=$&t_end
-      let var_max = var_max + (m - var_max)*(m gt var_max)
-      let d = abs(v(xvar.xtrim2h.gp))
-      meas tran m max d from=$&a0 to=$&t_end
-      let var_max = var_max + (m - var_max)*(m gt var_max)
-      let d = abs(v(xvar.xtrim2h.gp)-v(xvar.tune2))
-      meas tran m max d from=$&a0 to=$&t_end
-      let var_max = var_max + (m - var_max)*(m gt var_max)
-      let d = abs(v(xvar.xtrim2h.gn))
-      meas tran m max d from=$&a0 to=$&t_end
-      let var_max = var_max + (m - var_max)*(m gt var_max)
-      let d = abs(v(xvar.xtrim2h.gn)-v(xvar.tune2))
-      meas tran m max d from=$&a0 to=$&t_end
-      let var_max = var_max + (m - var_max)*(m gt var_max)
-      let d = abs(v(xvar.xtrim2l.gp))
-      meas tran m max d from=$&a0 to=$&t_end
-      let var_max = var_max + (m - var_max)*(m gt var_max)
-      let d = abs(v(xvar.xtrim2l.gp)-v(xvar.tune2))
-      meas tran m max d from=$&a0 to=$&t_end
-      let var_max = var_max + (m - var_max)*(m gt var_max)
-      let d = abs(v(xvar.xtrim2l.gn))
-      meas tran m max d from=$&a0 to=$&t_end
-      let var_max = var_max + (m - var_max)*(m gt var_max)
-      let d = abs(v(xvar.xtrim2l.gn)-v(xvar.tune2))
-      meas tran m max d from=$&a0 to=$&t_end
-      let var_max = var_max + (m - var_max)*(m gt var_max)
-      let d = abs(v(xvar.xtrim3h.gp))
-      meas tran m max d from=$&a0 to=$&t_end
-      let var_max = var_max + (m - var_max)*(m gt var_max)
-      let d = abs(v(xvar.xtrim3h.gp)-v(xvar.tune3))
-      meas tran m max d from=$&a0 to=$&t_end
-      let var_max = var_max + (m - var_max)*(m gt var_max)
-      let d = abs(v(xvar.xtrim3h.gn))
-      meas tran m max d from=$&a0 to=$&t_end
-      let var_max = var_max + (m - var_max)*(m gt var_max)
-      let d = abs(v(xvar.xtrim3h.gn)-v(xvar.tune3))
-      meas tran m max d from=$&a0 to=$&t_end
-      let var_max = var_max + (m - var_max)*(m gt var_max)
-      let d = abs(v(xvar.xtrim3l.gp))
-      meas tran m max d from=$&a0 to=$&t_end
-      let var_max = var_max + (m - var_max)*(m gt var_max)
-      let d = abs(v(xvar.xtrim3l.gp)-v(xvar.tune3))
-      meas tran m max d from=$&a0 to=$&t_end
-      let var_max = var_max + (m - var_max)*(m gt var_max)
-      let d = abs(v(xvar.xtrim3l.gn))
-      meas tran m max d from=$&a0 to=$&t_end
-      let var_max = var_max + (m - var_max)*(m gt var_max)
-      let d = abs(v(xvar.xtrim3l.gn)-v(xvar.tune3))
-      meas tran m max d from=$&a0 to=$&t_end
-      let var_max = var_max + (m - var_max)*(m gt var_max)
-          let d = abs(v(on0)-v(xbank.xu0.a))
-      meas tran m max d from=$&a0 to=$&t_end
-      let bank_max = bank_max + (m - bank_max)*(m gt bank_max)
-      let d = abs(v(on0)-v(xbank.xu0.b))
-      meas tran m max d from=$&a0 to=$&t_end
-      let bank_max = bank_max + (m - bank_max)*(m gt bank_max)
-      let d = abs(v(on1)-v(xbank.xu1.a))
-      meas tran m max d from=$&a0 to=$&t_end
-      let bank_max = bank_max + (m - bank_max)*(m gt bank_max)
-      let d = abs(v(on1)-v(xbank.xu1.b))
-      meas tran m max d from=$&a0 to=$&t_end
-      let bank_max = bank_max + (m - bank_max)*(m gt bank_max)
-      let d = abs(v(on2)-v(xbank.xu2.a))
-      meas tran m max d from=$&a0 to=$&t_end
-      let bank_max = bank_max + (m - bank_max)*(m gt bank_max)
-      let d = abs(v(on2)-v(xbank.xu2.b))
-      meas tran m max d from=$&a0 to=$&t_end
-      let bank_max = bank_max + (m - bank_max)*(m gt bank_max)
-      let d = abs(v(on3)-v(xbank.xu3.a))
-      meas tran m max d from=$&a0 to=$&t_end
-      let bank_max = bank_max + (m - bank_max)*(m gt bank_max)
-      let d = abs(v(on3)-v(xbank.xu3.b))
-      meas tran m max d from=$&a0 to=$&t_end
-      let bank_max = bank_max + (m - bank_max)*(m gt bank_max)
-      let d = abs(v(on4)-v(xbank.xu4.a))
-      meas tran m max d from=$&a0 to=$&t_end
-      let bank_max = bank_max + (m - bank_max)*(m gt bank_max)
-      let d = abs(v(on4)-v(xbank.xu4.b))
-      meas tran m max d from=$&a0 to=$&t_end
-      let bank_max = bank_max + (m - bank_max)*(m gt bank_max)
-      let d = abs(v(on5)-v(xbank.xu5.a))
-      meas tran m max d from=$&a0 to=$&t_end
-      let bank_max = bank_max + (m - bank_max)*(m gt bank_max)
-      let d = abs(v(on5)-v(xbank.xu5.b))
-      meas tran m max d from=$&a0 to=$&t_end
-      let bank_max = bank_max + (m - bank_max)*(m gt bank_max)
-      let d = abs(v(on6)-v(xbank.xu6.a))
-      meas tran m max d from=$&a0 to=$&t_end
-      let bank_max = bank_max + (m - bank_max)*(m gt bank_max)
-      let d = abs(v(on6)-v(xbank.xu6.b))
-      meas tran m max d from=$&a0 to=$&t_end
-      let bank_max = bank_max + (m - bank_max)*(m gt bank_max)
-      let d = abs(v(on7)-v(xbank.xu7.a))
-      meas tran m max d from=$&a0 to=$&t_end
-      let bank_max = bank_max + (m - bank_max)*(m gt bank_max)
-      let d = abs(v(on7)-v(xbank.xu7.b))
-      meas tran m max d from=$&a0 to=$&t_end
-      let bank_max = bank_max + (m - bank_max)*(m gt bank_max)
-      let d = abs(v(on8)-v(xbank.xu8.a))
-      meas tran m max d from=$&a0 to=$&t_end
-      let bank_max = bank_max + (m - bank_max)*(m gt bank_max)
-      let d = abs(v(on8)-v(xbank.xu8.b))
-      meas tran m max d from=$&a0 to=$&t_end
-      let bank_max = bank_max + (m - bank_max)*(m gt bank_max)
-      let d = abs(v(on9)-v(xbank.xu9.a))
-      meas tran m max d from=$&a0 to=$&t_end
-      let bank_max = bank_max + (m - bank_max)*(m gt bank_max)
-      let d = abs(v(on9)-v(xbank.xu9.b))
-      meas tran m max d from=$&a0 to=$&t_end
-      let bank_max = bank_max + (m - bank_max)*(m gt bank_max)
-      let d = abs(v(on10)-v(xbank.xu10.a))
-      meas tran m max d from=$&a0 to=$&t_end
-      let bank_max = bank_max + (m - bank_max)*(m gt bank_max)
-      let d = abs(v(on10)-v(xbank.xu10.b))
-      meas tran m max d from=$&a0 to=$&t_end
-      let bank_max = bank_max + (m - bank_max)*(m gt bank_max)
-      let d = abs(v(on11)-v(xbank.xu11.a))
-      meas tran m max d from=$&a0 to=$&t_end
-      let bank_max = bank_max + (m - bank_max)*(m gt bank_max)
-      let d = abs(v(on11)-v(xbank.xu11.b))
-      meas tran m max d from=$&a0 to=$&t_end
-      let bank_max = bank_max + (m - bank_max)*(m gt bank_max)
-      let d = abs(v(on12)-v(xbank.xu12.a))
-      meas tran m max d from=$&a0 to=$&t_end
-      let bank_max = bank_max + (m - bank_max)*(m gt bank_max)
-      let d = abs(v(on12)-v(xbank.xu12.b))
-      meas tran m max d from=$&a0 to=$&t_end
-      let bank_max = bank_max + (m - bank_max)*(m gt bank_max)
-      let d = abs(v(on13)-v(xbank.xu13.a))
-      meas tran m max d from=$&a0 to=$&t_end
-      let bank_max = bank_max + (m - bank_max)*(m gt bank_max)
-      let d = abs(v(on13)-v(xbank.xu13.b))
-      meas tran m max d from=$&a0 to=$&t_end
-      let bank_max = bank_max + (m - bank_max)*(m gt bank_max)
-      let d = abs(v(on14)-v(xbank.xu14.a))
-      meas tran m max d from=$&a0 to=$&t_end
-      let bank_max = bank_max + (m - bank_max)*(m gt bank_max)
-      let d = abs(v(on14)-v(xbank.xu14.b))
-      meas tran m max d from=$&a0 to=$&t_end
-      let bank_max = bank_max + (m - bank_max)*(m gt bank_max)
+      * A let whose node name comes out wrong fails and leaves the previous d in
+      * place, so the log must carry no "RHS ... invalid" error. Braces end a
+      * variable name before a dot, and index has no underscore because ngspice
+      * does not expand $&a_b inside $tunes[...].
+      set tunes = ( vtune xvar.tune0 xvar.tune1 xvar.tune2 xvar.tune3 )
+      let index = 0
+      foreach group main trim0 trim1 trim2 trim3
+        let index = index + 1
+        set tune = $tunes[$&index]
+        foreach side h l
+          foreach pin gp gn
+            let d = abs(v(xvar.x{$group}{$side}.$pin))
+            meas tran m max d from=$&a0 to=$&t_end
+            let var_max = var_max + (m - var_max)*(m gt var_max)
+            let d = abs(v(xvar.x{$group}{$side}.$pin)-v($tune))
+            meas tran m max d from=$&a0 to=$&t_end
+            let var_max = var_max + (m - var_max)*(m gt var_max)
+          end
+        end
+      end
+      foreach unit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14
+        foreach pin a b
+          let d = abs(v(on$unit)-v(xbank.xu{$unit}.$pin))
+          meas tran m max d from=$&a0 to=$&t_end
+          let bank_max = bank_max + (m - bank_max)*(m gt bank_max)
+        end
+      end
 
       if (ta1 gt 0) and (ta8 gt ta1) and (tb1 gt 0) and (tb8 gt tb1) and (vdb gt 0.05) and (outp_pp gt 0) and (outn_pp gt 0) and (icore lt 0)
         let fa = 7/(ta8-ta1)

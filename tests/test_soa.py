@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import pytest
 
 from waltz.soa import soa_figures
@@ -31,14 +33,26 @@ def test_exactly_at_limit_passes(tmp_path):
 
 
 def test_no_lv_check_fails(tmp_path):
-    with pytest.raises(ValueError, match="not checked"):
+    with pytest.raises(ValueError, match="no lv_gate_v line"):
         soa_figures(write(tmp_path / "run.log", NPN_LINE))
 
 
 def test_garbled_lv_line_fails(tmp_path):
-    for bad in ("lv_gate_v a", "lv_gate_v a b", "lv_gate_v a nan", "lv_gate_v a 1.2 3"):
+    for bad in ("lv_gate_v", "lv_gate_v a", "lv_gate_v a b", "lv_gate_v a nan", "lv_gate_v a inf",
+                "lv_gate_v a 1.2 3", "lv_gate_v a -0.2"):
         with pytest.raises(ValueError, match="lv_gate_v"):
-            soa_figures(write(tmp_path / "run.log", bad))
+            soa_figures(write(tmp_path / "run.log", "lv_gate_v good 1.0", bad))
+
+
+def test_negative_lv_value_fails(tmp_path):
+    with pytest.raises(ValueError, match="lv_gate_v a -0.2 is not a magnitude"):
+        soa_figures(write(tmp_path / "run.log", "lv_gate_v a -0.2"))
+
+
+def test_tune_log_tail():
+    # the varactors of band 0 peak at 1.62 V, just over the limit
+    figures = soa_figures(Path(__file__).parent / "cases" / "tune_band0_tail.log")
+    assert figures == {"soa_warnings": 1, "npn_soa_warnings": 0, "lv_gate_max_v": 1.61997}
 
 
 def test_missing_log_fails(tmp_path):
