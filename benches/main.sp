@@ -40,7 +40,11 @@ abridge_in [clk_ref rst_n start long
 + [d_clk_ref d_rst_n d_start d_long
 + d_target10 d_target9 d_target8 d_target7 d_target6 d_target5 d_target4 d_target3 d_target2
 + d_target1 d_target0 d_div64 d_res3 d_res2 d_res1 d_res0] to_logic
-.model to_logic adc_bridge in_low={0.4*vddd} in_high={0.6*vddd} rise_delay=20p fall_delay=20p
+* The bridge and cosim delays are kept off the 1 ps grid of the time step. With
+* whole picoseconds, a run of maximum steps from an input event could land a few
+* ulps short of the output event, and the temporary breakpoint there then forced a
+* step of about 1e-22 s, which Newton cannot solve ('timestep too small').
+.model to_logic adc_bridge in_low={0.4*vddd} in_high={0.6*vddd} rise_delay=20.29p fall_delay=20.29p
 
 acal [d_clk_ref d_rst_n d_start d_long
 + d_target10 d_target9 d_target8 d_target7 d_target6 d_target5 d_target4 d_target3 d_target2
@@ -49,7 +53,7 @@ acal [d_clk_ref d_rst_n d_start d_long
 + d_bank14 d_bank13 d_bank12 d_bank11 d_bank10 d_bank9 d_bank8 d_bank7 d_bank6 d_bank5 d_bank4 d_bank3 d_bank2 d_bank1 d_bank0
 + d_trim3 d_trim2 d_trim1 d_trim0 d_frz d_done
 + d_bankoff14 d_bankoff13 d_bankoff12 d_bankoff11 d_bankoff10 d_bankoff9 d_bankoff8 d_bankoff7 d_bankoff6 d_bankoff5 d_bankoff4 d_bankoff3 d_bankoff2 d_bankoff1 d_bankoff0 d_tune3 d_tune2 d_tune1 d_tune0] waltz_cal
-.model waltz_cal d_cosim simulation="$ROOT/build/cosim/waltz_cal_cosim.so" delay=100p
+.model waltz_cal d_cosim simulation="$ROOT/build/cosim/waltz_cal_cosim.so" delay=100.37p
 
 abridge_out [d_band3 d_band2 d_band1 d_band0
 + d_bank14 d_bank13 d_bank12 d_bank11 d_bank10 d_bank9 d_bank8 d_bank7 d_bank6 d_bank5 d_bank4 d_bank3 d_bank2 d_bank1 d_bank0
@@ -132,10 +136,14 @@ save xdut.bp xdut.bn done frz band3 band2 band1 band0 vcc vpre vddd vcc#branch v
 + bank_on0 bank_on1 bank_on2 bank_on3 bank_on4 bank_on5 bank_on6 bank_on7 bank_on8 bank_on9 bank_on10 bank_on11 bank_on12 bank_on13 bank_on14
 + bank_off0 bank_off1 bank_off2 bank_off3 bank_off4 bank_off5 bank_off6 bank_off7 bank_off8 bank_off9 bank_off10 bank_off11 bank_off12 bank_off13 bank_off14
 + park0 park1 park2 park3 parkb0 parkb1 parkb2 parkb3
-* Gear order 2: trapezoidal integration stopped on 'timestep too small' at the
-* end of a logic edge in every run. In the VCO fixture at band 15 Gear read the
-* VCO about 0.45 % lower than trapezoidal at this step, so the margin below may
-* carry a bias of that order.
+* Gear order 2. In the VCO fixture at band 15 Gear read the VCO about 0.45 %
+* lower than trapezoidal at this step, so the margin below may carry a bias of
+* that order.
+* ngspice lowers trtol to 1 for the whole circuit once it holds an XSPICE
+* device. Ours are the bridges and the cosim, which have no truncation error, so
+* the default of 7 is put back: a quarter less CPU, and the VCO reads 0.03 % lower
+* (highf_cold, 15 ns).
+set xtrtol=7
 option method=gear maxord=2 reltol=1e-3 klu
 tran 1p 370n 0 1p
 

@@ -357,6 +357,30 @@ exchange at that instant; the keep-alive stays because it mends a real
 overstress at the crossings. calibrates_typical, power and calibrates stay
 open (pending).
 
+The cause was found on 2026-12-23 in a run of the tt bench that wrote its last
+300 time points. The step before the stop ended at 282.15049999999975 ns, with
+every logic line still at its old level, and the next step could not be taken
+at any size. The clock's input event had landed at 282.0505 ns, and from there
+the bench took 100 steps of exactly the 1 ps maximum. The cosim's output event
+sat 100 ps after the input event, so the hundredth step ended about 2.5e-22 s
+short of it, after a hundred roundings. ngspice then takes a step of exactly
+the distance to the temporary breakpoint of the event, and at 2.5e-22 s the
+capacitors' companion conductances swamp the matrix, so Newton cannot converge
+and the step is cut until it falls below the minimum. Every delay tried before
+(20, 50, 100 and 230 ps, in the bridges and the cosim) was a whole number of
+maximum steps, which is why moving them only moved the stop, and why it struck
+at some edges and not others (the sign of the rounding decides).
+
+The bridge delays are now 20.29 ps and the cosim delay 100.37 ps, off the
+1 ps grid. With them and ngspice's default trtol for the XSPICE devices (below),
+the main bench calibrated at tt (band 8, 371 MHz, 79.0 mW), ss_cold (band 5, 284
+MHz), lowf_hot (band 5, 342 MHz) and ff_hot (band 10, 279 MHz) in `signoff sim`
+runs of the bench on 2026-12-23 (schematic), and at highf_cold (band 11, 333
+MHz). The same decks with trapezoidal integration also calibrated at tt (band
+8, 377 MHz) and ss_cold (band 6, 313 MHz), with the same number of Newton
+iterations as Gear. The bench keeps Gear, which is the integration its five
+corners were run with.
+
 Output vectors of the cosim wider than 32 bits
 ----------------------------------------------
 
