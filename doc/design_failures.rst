@@ -381,6 +381,25 @@ MHz). The same decks with trapezoidal integration also calibrated at tt (band
 iterations as Gear. The bench keeps Gear, which is the integration its five
 corners were run with.
 
+Tuning centre of the highest band
+---------------------------------
+
+Every band's centre (the vtune at which it reaches the mean of its 0.3 and 1.2 V
+frequencies) must lie within 0.7 to 0.8 V. At tt the centres spread from 0.761
+to 0.802 V across the bands, and over the corners from 0.735 V (lowf_hot) to
+0.825 V (highf_cold), 90 mV of the 100 mV window. The bands with the largest
+swing have the highest centre.
+
+Attempt 1 (2026-12-23, tune bench at three corners, schematic): both Vth
+replicas of the gate bias widened from 1 to 2.2 um, which lowers their
+overdrive and with it both gate biases. The centres fell by 13 mV at
+highf_cold (0.812 V, still above 0.8) and by 27 mV at lowf_hot (0.708 V, 8 mV
+from the lower limit), since the overdrive's shift grows with temperature. The
+SOA count rose at highf_cold (44 warnings against 36 in the CI run of 0400b01),
+and the tune bench's operating point failed at ff_hot. The replicas went back to 1 um. A shift that holds
+over temperature has to come from the level under both replicas, and the
+spread across the bands from an even swing (the amplitude loop).
+
 Output vectors of the cosim wider than 32 bits
 ----------------------------------------------
 
