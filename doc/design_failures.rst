@@ -57,8 +57,9 @@ Main bench run time
 
 With Gear integration and reltol 1e-4 the whole circuit took 25 s of CPU per
 simulated ns (about 4300 steps per ns), which would have been 2.7 hours for the
-calibration. The main bench runs trapezoidal integration with reltol 1e-3,
-about 5 s per ns over the whole run at tt. The count of 100 MHz per count is far coarser than the
+calibration. The main bench then ran trapezoidal integration with reltol 1e-3,
+about 5 s per ns over the whole run at tt; it now runs Gear of order 2 at the
+same tolerance, about 4.5 s per ns (see the note on the main bench stopping). The count of 100 MHz per count is far coarser than the
 frequency error of the looser tolerance.
 
 Varactor gate settling after a vtune step

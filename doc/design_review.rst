@@ -198,11 +198,10 @@ five corners, schematic) named in the README.
        order, checked in the cosim smoke test and in the main bench, with
        200 ohm between the logic and each line and Gear integration (design
        failure notes).
-     - ``calibrates_typical``, ``calibrates``, ``power``. Met at ff_hot (279
-       MHz) and highf_cold (403 MHz); no figure at tt, ss_cold and lowf_hot,
-       where the run stops at 282 ns, the end of the logic edge that releases
-       the freeze for the fifth trial (pending). Without the prescaler input's
-       keep-alive it calibrated at tt (322 MHz, 78.8 mW).
+     - ``calibrates_typical``, ``calibrates``, ``power``: met at all five
+       corners in the CI run of ab449d5 (279 to 371 MHz of hold margin). The
+       stops came from the bridge and cosim delays, which sat on the 1 ps step
+       grid; they are now off it (design failure notes).
    * - R3-9
      - moderate
      - The prescaler is tested only at 0.45 V a side.

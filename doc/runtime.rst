@@ -78,9 +78,9 @@ Trapezoidal integration at 1 ps stays. Looser Newton tolerances (vntol 1e-5 or
 Per bench
 ---------
 
-From the CI run of commit 0400b01 on a clean clone with an empty HOME (8 cores,
-up to eight runs at once), which ended SIGNOFF OPEN. The time of each run is from its deck being written to its log's last
-line, one thread on one core.
+From the CI run of commit ab449d5 on a clean clone with an empty HOME (8 cores,
+up to eight runs at once), which ended SIGNOFF OPEN. The time of each run is
+from its deck being written to its log's last line, one thread on one core.
 
 .. list-table::
    :header-rows: 1
@@ -98,73 +98,88 @@ line, one thread on one core.
    * - core
      - 5
      - 0.2
-     - 0.0
-     - ff_hot=0.0 highf_cold=0.0 lowf_hot=0.0 ss_cold=0.0 tt=0.0
+     - 0.1
+     - ff_hot=0.1 highf_cold=0.0 lowf_hot=0.1 ss_cold=0.0 tt=0.0
    * - main
      - 5
-     - 113.9
-     - 37.5
-     - ff_hot=26.6 highf_cold=37.5 lowf_hot=15.4 ss_cold=17.3 tt=17.1 (tt, ss_cold and lowf_hot stopped at 282 ns)
+     - 156.3
+     - 37.6
+     - ff_hot=32.3 highf_cold=37.6 lowf_hot=26.8 ss_cold=30.2 tt=29.4
    * - match
      - 20
-     - 7.6
-     - 0.4
-     - 20 samples at tt, 0.3 to 0.4 each
+     - 10.7
+     - 0.7
+     - 20 samples at tt, 0.5 to 0.7 each
    * - pnoise
      - 5
-     - 3.4
-     - 0.8
-     - ff_hot=0.8 highf_cold=0.8 lowf_hot=0.6 ss_cold=0.6 tt=0.5
+     - 4.5
+     - 1.1
+     - ff_hot=1.1 highf_cold=1.1 lowf_hot=0.8 ss_cold=0.8 tt=0.7
    * - prescaler
      - 5
-     - 5.8
-     - 1.5
-     - ff_hot=1.5 highf_cold=1.2 lowf_hot=1.1 ss_cold=1.1 tt=1.0
+     - 8.0
+     - 2.0
+     - ff_hot=2.0 highf_cold=1.5 lowf_hot=1.4 ss_cold=1.6 tt=1.5
    * - startup
      - 5
-     - 4.6
-     - 1.0
-     - ff_hot=1.0 highf_cold=0.9 lowf_hot=0.9 ss_cold=0.9 tt=0.9
+     - 6.3
+     - 1.4
+     - ff_hot=1.2 highf_cold=1.4 lowf_hot=1.3 ss_cold=1.1 tt=1.3
    * - tune
      - 5
-     - 44.5
-     - 14.8
-     - ff_hot=6.8 highf_cold=8.1 lowf_hot=6.1 ss_cold=14.8 tt=8.8
+     - 56.4
+     - 19.2
+     - ff_hot=8.2 highf_cold=10.7 lowf_hot=7.6 ss_cold=19.2 tt=10.8
    * - faults
-     - 2
-     - 1.7
-     - 
-     - prescaler hold row at five corners, logic testbench
+     - 5
+     - 5.2
+     - 1.4
+     - prescaler hold row at five corners (freeze_swapped); the logic testbench fault adds seconds
 
 
 Budget
 ------
 
-The CI run of 0400b01 took about 182 core-minutes of sign-off CPU (180.1 in the
-runs and 1.7 for the faults) and 40 minutes of wall time on 8 cores; the run of
-898401e, with the same cells and decks, took about 183. The longest single run
-was the main bench at highf_cold, 37.5 minutes. That is inside the two-core
-budget of 190 core-minutes in all and 40 minutes for one run. The tighter
-budget of this stage, 150 core-minutes, is still missed
-(``ci_two_core_budget`` in signoff/pending). Three of the five main runs
-stopped at 282 ns, so a main bench that runs to the end at every corner would
-take more: the two that did took 27 and 38 minutes.
+The CI run of ab449d5 took about 248 core-minutes of sign-off CPU (242.6 in the
+spec runs and 5.2 for the faults) and 45 minutes of wall time on 8 cores. The
+longest single run was the main bench at highf_cold, 37.6 minutes, inside the
+40 minutes for one run. The sum is over both the 150 core-minutes of this stage
+and the two-core ceiling of 190 (``ci_two_core_budget`` in signoff/pending):
+on two cores this CI would take about two hours.
+
+The rise from 182 core-minutes in the CI run of 0400b01 is the main bench
+running to its end at every corner. Before, three of its five runs stopped at
+282 ns; now each runs the whole 370 ns, about 370 thousand time points at 4.5
+ms each, 27 to 38 minutes a corner and 156 core-minutes in all. That is the
+whole circuit at a 1 ps step through the calibration's trials of six reference
+cycles each and the reading after done, and no setting tried below shortens it
+much.
 
 Attempts on the budget:
 
 - Settling: the trims' park gates were widened, and the tune bench settles most
   bands in their first run; tune fell from 84 to 62 core-minutes.
 - Newton tolerances: looser vntol, abstol and reltol saved 1 to 5 % of the
-  iterations; not taken.
+  iterations; not taken. Again at highf_cold on 15 ns of the main bench
+  (abstol 1e-10 or 1e-9, vntol 1e-5 or 1e-4): 1 to 4 % fewer iterations.
 - Integration: Gear of order 3 or 4 at 2 to 3 ps halves the time points but
   reads the frequency 2 to 4 % low; not taken.
 - Fewer devices and a shorter main run: the tail's four nmos shunts became rppd
   pull-downs, the duplicate converter of the sixth stage was removed (div64 is
   the residue's top bit), and the main bench starts its first window 13 ns
-  earlier and skips the reading at 0.75 V, 370 ns in all against 389. The main
-  run at tt on its own took 24.7 minutes (1482 s, 372 thousand time points at
-  3.6 Newton iterations each) against 35 in the CI run of d1815fd; tune fell to
-  45 core-minutes.
+  earlier and skips the reading at 0.75 V, 370 ns in all against 389.
+- trtol: ngspice lowers trtol to 1 for the whole circuit once it holds an
+  XSPICE device. The main bench now sets it back to 7 (``set xtrtol=7``). On
+  15 ns at highf_cold that cut the rejected time points from 1434 to 122 and
+  the run time by 26 %, and moved the VCO by 0.03 %. At tt the steps were
+  already held at the 1 ps maximum and the time per point did not change. In
+  the CI run the whole main bench at highf_cold still took 37.6 minutes
+  against 37.5 in the run of 0400b01, so the saving did not carry over the
+  whole run.
+- Device bypass (``option bypass=1``): no change on 10 ns at tt; the OSDI and
+  VBIC devices here are evaluated at every iteration either way.
+- Trapezoidal in place of Gear: the same number of Newton iterations and the
+  same run time at tt and ss_cold.
 
 A profile of 12 ns of the main bench at tt (perf, 499 Hz) puts 26 % of the time
 in the PSP model's evaluation, 20 % in libm (mostly pow, called by the compact

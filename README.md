@@ -32,23 +32,24 @@ block is a hand-written transistor netlist.
 ## Results
 
 The table is the sign-off's own (`build/signoff/waltz_tank/spec/table.md`) from
-the CI run of `.ci/run` on a clean clone on 2026-12-23 (commit 0400b01, about
-182 core-minutes, 40 minutes on 8 cores); the CI run of 898401e, with the same
-cells and decks, gave the same table. Every figure comes from the schematic
-netlists with estimated wire loads; no block is drawn yet. The whole-circuit
-calibration has figures at ff_hot and highf_cold (279 and 403 MHz of hold
-margin) and none at tt, ss_cold and lowf_hot, where the main bench stops on
-'timestep too small' at the end of the logic edge that releases the freeze for
-the fifth trial. Without the prescaler input's keep-alive the same bench
-calibrated at tt (band 8, 322 MHz, 78.8 mW, schematic, in a `signoff sim` run of
-the main bench on 2026-12-23 before the keep-alive was added); see the design
-failure notes.
+the CI run of `.ci/run` on a clean clone with an empty HOME on 2026-12-23
+(commit ab449d5, about 248 core-minutes, 45 minutes on 8 cores). Every figure
+comes from the schematic netlists with estimated wire loads; no block is drawn
+yet. The whole circuit calibrates at all five corners:
+
+| Corner | Band picked | Hold margin (MHz) | Power (mW) |
+|---|---|---|---|
+| tt | 8 | 371 | 79.0 |
+| ss_cold | 5 | 284 | 61.8 |
+| lowf_hot | 5 | 342 | 65.1 |
+| ff_hot | 10 | 279 | 110.7 |
+| highf_cold | 11 | 333 | 104.4 |
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Whole circuit, 40 ns counts, vtune held at 0.75 V, calibrates to 26.0 GHz: the band picked holds 26.0 GHz within 0.3 to 1.2 V (margin) | at least 0 |  | MHz |  |  |  | not measured |
-| The same calibration at every corner | at least 0 |  | MHz |  |  |  | not measured |
-| Power from every rail of the transistor circuit while calibrating | at most 120 |  | mW |  |  |  | not measured |
+| Whole circuit, 40 ns counts, vtune held at 0.75 V, calibrates to 26.0 GHz: the band picked holds 26.0 GHz within 0.3 to 1.2 V (margin) | at least 0 | 371.31 | MHz | tt | 371.31 | 371.31 | met on the schematic |
+| The same calibration at every corner | at least 0 | 279.01 | MHz | ff_hot | 279.01 | 371.31 | met on the schematic |
+| Power from every rail of the transistor circuit while calibrating | at most 120 | 79.039 | mW | tt | 79.039 | 79.039 | met on the schematic |
 | Lowest frequency that some band reaches within 0.3 to 1.2 V | at most 24 | 23.776 | GHz | highf_cold | 21.703 | 23.776 | met on the schematic |
 | Highest frequency that some band reaches within 0.3 to 1.2 V | at least 28 | 28.86 | GHz | lowf_hot | 28.86 | 30.808 | met on the schematic |
 | Least overlap of adjacent bands, as a share of the wider band's span | at least 30 | 40.27 | % | ff_hot | 40.27 | 48.312 | met on the schematic |
@@ -106,8 +107,8 @@ last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
 means that every miss is on the list in `signoff/pending`, which is printed at
 the end of every CI run.
 
-Run the typical calibration (the main bench at tt; in the CI run of 0400b01 it
-took 17 minutes of one core, stopping at 282 ns):
+Run the typical calibration (the main bench at tt; in the CI run of ab449d5 it
+took 29 minutes of one core):
 
     make main
 
