@@ -401,6 +401,38 @@ and the tune bench's operating point failed at ff_hot. The replicas went back to
 over temperature has to come from the level under both replicas, and the
 spread across the bands from an even swing (the amplitude loop).
 
+KVCO of the first band of a park group
+--------------------------------------
+
+The greatest mean KVCO is 1.41 GHz/V at ss_cold against at most 1.2. It falls
+on the first band of each park group (bands 0, 4, 8, 11), whose varactor share
+of the tank is the largest, and ss_cold adds about a quarter over ff_hot. The
+least overlap and the half-span margin are set at ff_hot, where the spans are
+smallest, so a smaller varactor trades one row for the other.
+
+Attempt 1 (2026-12-23, tune bench at ss_cold and ff_hot, schematic, in a
+separate tree that was not committed): the coupling MIMs of the always-on
+sections cut from 11.7 to 10.5 um a side. At ss_cold the greatest KVCO fell to
+1.24 GHz/V (overlap 36 %, half-span margin 7.7 MHz). At ff_hot the least
+overlap fell to 18 % and the half-span margin to -98 MHz, because the cut takes
+span from bands 0 to 3, whose span the always-on sections alone set. Not
+taken. The spread that has to go is the saw-tooth within each park group
+(about 1.3 to 1 at every corner), which needs finer parking, not a smaller
+varactor.
+
+Output power at the wcs corners
+-------------------------------
+
+Attempt 1 (2026-12-23, tune bench at lowf_hot and ss_cold, schematic, in a
+separate tree that was not committed): the buffer's input coupling MIMs grown
+from 4 to 6 um a side, so that more of the tank swing reaches the follower's
+base. The weaker side rose from -11.09 to -9.43 dBm at lowf_hot and from -8.3
+to -6.76 dBm at ss_cold, still short of -6 dBm. The extra load cost 40 MHz at
+the top of band 0 at lowf_hot (28.82 GHz) and lowered the smallest tank swing
+from 0.205 to 0.201 V. Not taken alone: the tank swing of the last band of a
+park group has to rise (the amplitude loop), and larger coupling then adds
+margin on top.
+
 Output vectors of the cosim wider than 32 bits
 ----------------------------------------------
 
