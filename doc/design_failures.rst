@@ -417,7 +417,7 @@ sections cut from 11.7 to 10.5 um a side. At ss_cold the greatest KVCO fell to
 overlap fell to 18 % and the half-span margin to -98 MHz, because the cut takes
 span from bands 0 to 3, whose span the always-on sections alone set. Not
 taken. The spread that has to go is the saw-tooth within each park group
-(about 1.3 to 1 at every corner), which needs finer parking, not a smaller
+(about 1.2 to 1 at every corner), which needs finer parking, not a smaller
 varactor.
 
 Output power at the wcs corners
