@@ -141,8 +141,8 @@ save xdut.bp xdut.bn done frz band3 band2 band1 band0 vcc vpre vddd vcc#branch v
 * that order.
 * ngspice lowers trtol to 1 for the whole circuit once it holds an XSPICE
 * device. Ours are the bridges and the cosim, which have no truncation error, so
-* the default of 7 is put back: a quarter less CPU, and the VCO reads 0.03 % lower
-* (highf_cold, 15 ns).
+* the default of 7 is put back. On 15 ns at highf_cold that cut the CPU by a
+* quarter and moved the VCO by 0.03 %; over a whole run it saved little.
 set xtrtol=7
 option method=gear maxord=2 reltol=1e-3 klu
 tran 1p 370n 0 1p
