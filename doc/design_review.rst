@@ -199,7 +199,7 @@ five corners, schematic) named in the README.
        200 ohm between the logic and each line and Gear integration (design
        failure notes).
      - ``calibrates_typical``, ``calibrates``, ``power``: met at all five
-       corners in the CI run of ab449d5 (279 to 371 MHz of hold margin). The
+       corners in the CI runs of ab449d5 and bbc17ba (279 to 371 MHz of hold margin). The
        stops came from the bridge and cosim delays, which sat on the 1 ps step
        grid; they are now off it (design failure notes).
    * - R3-9

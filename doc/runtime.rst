@@ -78,7 +78,7 @@ Trapezoidal integration at 1 ps stays. Looser Newton tolerances (vntol 1e-5 or
 Per bench
 ---------
 
-From the CI run of commit ab449d5 on a clean clone with an empty HOME (8 cores,
+From the CI run of commit bbc17ba on a clean clone with an empty HOME (8 cores,
 up to eight runs at once), which ended SIGNOFF OPEN. The time of each run is
 from its deck being written to its log's last line, one thread on one core.
 
@@ -98,62 +98,63 @@ from its deck being written to its log's last line, one thread on one core.
    * - core
      - 5
      - 0.2
-     - 0.1
-     - ff_hot=0.1 highf_cold=0.0 lowf_hot=0.1 ss_cold=0.0 tt=0.0
+     - 0.0
+     - ff_hot=0.0 highf_cold=0.0 lowf_hot=0.0 ss_cold=0.0 tt=0.0
    * - main
      - 5
-     - 156.3
-     - 37.6
-     - ff_hot=32.3 highf_cold=37.6 lowf_hot=26.8 ss_cold=30.2 tt=29.4
+     - 136.0
+     - 33.0
+     - ff_hot=27.7 highf_cold=33.0 lowf_hot=23.3 ss_cold=25.8 tt=26.2
    * - match
      - 20
-     - 10.7
-     - 0.7
-     - 20 samples at tt, 0.5 to 0.7 each
+     - 9.2
+     - 0.5
+     - 20 samples at tt, 0.4 to 0.5 each
    * - pnoise
      - 5
-     - 4.5
-     - 1.1
-     - ff_hot=1.1 highf_cold=1.1 lowf_hot=0.8 ss_cold=0.8 tt=0.7
+     - 3.7
+     - 1.0
+     - ff_hot=0.9 highf_cold=1.0 lowf_hot=0.7 ss_cold=0.6 tt=0.5
    * - prescaler
      - 5
-     - 8.0
-     - 2.0
-     - ff_hot=2.0 highf_cold=1.5 lowf_hot=1.4 ss_cold=1.6 tt=1.5
+     - 6.4
+     - 1.6
+     - ff_hot=1.6 highf_cold=1.2 lowf_hot=1.2 ss_cold=1.3 tt=1.1
    * - startup
      - 5
-     - 6.3
-     - 1.4
-     - ff_hot=1.2 highf_cold=1.4 lowf_hot=1.3 ss_cold=1.1 tt=1.3
+     - 5.5
+     - 1.2
+     - ff_hot=1.2 highf_cold=1.2 lowf_hot=1.1 ss_cold=0.9 tt=1.0
    * - tune
      - 5
-     - 56.4
-     - 19.2
-     - ff_hot=8.2 highf_cold=10.7 lowf_hot=7.6 ss_cold=19.2 tt=10.8
+     - 50.7
+     - 16.8
+     - ff_hot=7.6 highf_cold=9.2 lowf_hot=7.1 ss_cold=16.8 tt=10.0
    * - faults
      - 5
-     - 5.2
-     - 1.4
+     - 5.4
+     - 1.5
      - prescaler hold row at five corners (freeze_swapped); the logic testbench fault adds seconds
 
 
 Budget
 ------
 
-The CI run of ab449d5 took about 248 core-minutes of sign-off CPU (242.6 in the
-spec runs and 5.2 for the faults) and 45 minutes of wall time on 8 cores. The
-longest single run was the main bench at highf_cold, 37.6 minutes, inside the
-40 minutes for one run. The sum is over both the 150 core-minutes of this stage
-and the two-core ceiling of 190 (``ci_two_core_budget`` in signoff/pending):
-on two cores this CI would take about two hours.
+The CI run of bbc17ba took about 217 core-minutes of sign-off CPU (211.9 in the
+spec runs and 5.4 for the faults) and 35 minutes of wall time on 8 cores. The
+longest single run was the main bench at highf_cold, 33.0 minutes, inside the
+40 minutes for one run. The sum is not inside the budget: it is over both the
+150 core-minutes of this stage and the two-core ceiling of 190
+(``ci_two_core_budget`` in signoff/pending), and on two cores this CI would
+take close to two hours. The CI run of ab449d5, with the same cells and decks,
+took about 248 core-minutes; the difference is the load of the machine.
 
 The rise from 182 core-minutes in the CI run of 0400b01 is the main bench
 running to its end at every corner. Before, three of its five runs stopped at
-282 ns; now each runs the whole 370 ns, about 370 thousand time points at 4.5
-ms each, 27 to 38 minutes a corner and 156 core-minutes in all. That is the
-whole circuit at a 1 ps step through the calibration's trials of six reference
-cycles each and the reading after done, and no setting tried below shortens it
-much.
+282 ns; now each runs the whole 370 ns, about 370 thousand time points, 23 to
+33 minutes a corner and 136 core-minutes in all. That is the whole circuit at a
+1 ps step through the calibration's trials of six reference cycles each and the
+reading after done, and no setting tried below shortens it much.
 
 Attempts on the budget:
 
@@ -173,9 +174,9 @@ Attempts on the budget:
   15 ns at highf_cold that cut the rejected time points from 1434 to 122 and
   the run time by 26 %, and moved the VCO by 0.03 %. At tt the steps were
   already held at the 1 ps maximum and the time per point did not change. In
-  the CI run the whole main bench at highf_cold still took 37.6 minutes
-  against 37.5 in the run of 0400b01, so the saving did not carry over the
-  whole run.
+  the CI runs the whole main bench at highf_cold took 37.6 and 33.0 minutes
+  against 37.5 in the run of 0400b01, so most of the saving did not carry over
+  the whole run.
 - Device bypass (``option bypass=1``): no change on 10 ns at tt; the OSDI and
   VBIC devices here are evaluated at every iteration either way.
 - Trapezoidal in place of Gear: the same number of Newton iterations and the

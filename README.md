@@ -33,7 +33,7 @@ block is a hand-written transistor netlist.
 
 The table is the sign-off's own (`build/signoff/waltz_tank/spec/table.md`) from
 the CI run of `.ci/run` on a clean clone with an empty HOME on 2026-12-23
-(commit ab449d5, about 248 core-minutes, 45 minutes on 8 cores). Every figure
+(commit bbc17ba, about 217 core-minutes, 35 minutes on 8 cores). Every figure
 comes from the schematic netlists with estimated wire loads; no block is drawn
 yet. The whole circuit calibrates at all five corners:
 
@@ -107,8 +107,8 @@ last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
 means that every miss is on the list in `signoff/pending`, which is printed at
 the end of every CI run.
 
-Run the typical calibration (the main bench at tt; in the CI run of ab449d5 it
-took 29 minutes of one core):
+Run the typical calibration (the main bench at tt; in the CI run of bbc17ba it
+took 26 minutes of one core):
 
     make main
 
