@@ -1,7 +1,7 @@
 * core: AC probe of the tank at band 15, vtune 0.3 V, core on and off, differential and common mode
 
 .param band=15 enable=1 ten=1n dm=1 cm=0
-.param vt=0.3 vt1=0.3 vt2=0.3 vt3=0.3 vt4=0.3 tstep=1 hold=1
+.param vt=0.3 vt1=0.3 vt2=0.3 vt3=0.3 vt4=0.3 tstep=1 hold=1 hold_mid=1
 .include vco_fixture.sp
 
 * differential and common-mode test currents into the bases

@@ -40,10 +40,11 @@ abridge_in [clk_ref rst_n start long
 + [d_clk_ref d_rst_n d_start d_long
 + d_target10 d_target9 d_target8 d_target7 d_target6 d_target5 d_target4 d_target3 d_target2
 + d_target1 d_target0 d_div64 d_res3 d_res2 d_res1 d_res0] to_logic
-* The bridge and cosim delays are kept off the 1 ps grid of the time step. With
-* whole picoseconds, a run of maximum steps from an input event could land a few
-* ulps short of the output event, and the temporary breakpoint there then forced a
-* step of about 1e-22 s, which Newton cannot solve ('timestep too small').
+* The bridge and cosim delays are kept off the grid of the 2 ps maximum step.
+* With whole multiples of the step, a run of maximum steps from an input event
+* could land a few ulps short of the output event, and the temporary breakpoint
+* there then forced a step of about 1e-22 s, which Newton cannot solve
+* ('timestep too small').
 .model to_logic adc_bridge in_low={0.4*vddd} in_high={0.6*vddd} rise_delay=20.29p fall_delay=20.29p
 
 acal [d_clk_ref d_rst_n d_start d_long
@@ -136,16 +137,18 @@ save xdut.bp xdut.bn done frz band3 band2 band1 band0 vcc vpre vddd vcc#branch v
 + bank_on0 bank_on1 bank_on2 bank_on3 bank_on4 bank_on5 bank_on6 bank_on7 bank_on8 bank_on9 bank_on10 bank_on11 bank_on12 bank_on13 bank_on14
 + bank_off0 bank_off1 bank_off2 bank_off3 bank_off4 bank_off5 bank_off6 bank_off7 bank_off8 bank_off9 bank_off10 bank_off11 bank_off12 bank_off13 bank_off14
 + park0 park1 park2 park3 parkb0 parkb1 parkb2 parkb3
-* Gear order 2. In the VCO fixture at band 15 Gear read the VCO about 0.45 %
-* lower than trapezoidal at this step, so the margin below may carry a bias of
-* that order.
+* Trapezoidal at a 2 ps step. On 20 ns of this bench at tt it read the VCO
+* 1.04 % below trapezoidal at 0.5 ps, the same as Gear order 2 at 1 ps, in 61 %
+* of the CPU; the five corners then picked the same bands, and the hold margin
+* moved by -12 to +6 MHz. The frequencies below carry that bias: the calibration
+* counts the same simulated VCO, so band and margin are read against it.
 * ngspice lowers trtol to 1 for the whole circuit once it holds an XSPICE
 * device. Ours are the bridges and the cosim, which have no truncation error, so
 * the default of 7 is put back. On 15 ns at highf_cold that cut the CPU by a
 * quarter and moved the VCO by 0.03 %; over a whole run it saved little.
 set xtrtol=7
-option method=gear maxord=2 reltol=1e-3 klu
-tran 1p 370n 0 1p
+option method=trap reltol=1e-3 klu
+tran 2p 370n 0 2p
 
 let vd = v(xdut.bp) - v(xdut.bn)
 meas tran done_at when v(done)=0.6 rise=1

@@ -1,7 +1,7 @@
 * match: band nearest 26.0 GHz under mismatch, its edges and the output
 
 .param band=8 enable=1 ten=10n
-.param vt=0.75 vt1={vt} vt2={vt} vt3={vt} vt4={vt} tstep=1 hold=1
+.param vt=0.75 vt1={vt} vt2={vt} vt3={vt} vt4={vt} tstep=1 hold=1 hold_mid=1
 .include vco_fixture.sp
 
 * small start kick, as thermal noise would give

@@ -1,7 +1,7 @@
 * pnoise: Leeson phase noise estimate at 26.0 GHz, in the band that holds it at this corner (estimate, not a periodic noise analysis)
 
 .param band=8 enable=1 ten=1n
-.param vt=0.75 vt1={vt} vt2={vt} vt3={vt} vt4={vt} tstep=1 hold=1
+.param vt=0.75 vt1={vt} vt2={vt} vt3={vt} vt4={vt} tstep=1 hold=1 hold_mid=1
 .param ikick=1m
 .include vco_fixture.sp
 

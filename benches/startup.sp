@@ -1,7 +1,7 @@
 * startup: lowest band, enable edge, started by seeded tank noise
 
 .param band=15 enable=0 ten=0.5n
-.param vt=0.3 vt1=0.3 vt2=0.3 vt3=0.3 vt4=0.3 tstep=1 hold=1
+.param vt=0.3 vt1=0.3 vt2=0.3 vt3=0.3 vt4=0.3 tstep=1 hold=1 hold_mid=1
 .param tsample=1p sigma=0
 .csparam ten_s={ten} tsample_s={tsample}
 .include vco_fixture.sp

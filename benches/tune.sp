@@ -1,7 +1,7 @@
 * tune: every band at five tuning voltages, read once the oscillation has settled
 
 .param band=0 enable=1 ten=10n
-.param vt=0.3 vt1=0.4 vt2=0.75 vt3=1.1 vt4=1.2 tstep=2.5n hold=2n
+.param vt=0.3 vt1=0.4 vt2=0.75 vt3=1.1 vt4=1.2 tstep=2.5n hold=2n hold_mid=2.5n
 .include vco_fixture.sp
 
 * ngspice checks the npn13G2 against the card's vce_max and vbe_max
@@ -25,19 +25,30 @@ save bp bn outp outn vtune vcore#branch
 + xbank.xu0.b xbank.xu1.b xbank.xu2.b xbank.xu3.b xbank.xu4.b xbank.xu5.b xbank.xu6.b xbank.xu7.b
 + xbank.xu8.b xbank.xu9.b xbank.xu10.b xbank.xu11.b xbank.xu12.b xbank.xu13.b xbank.xu14.b
 
-* One run a band: start-up at 0.3 V, then steps to 0.4, 0.75, 1.1 and 1.2 V,
-* 2 ns apart. Each point is read over the last 0.9 ns of its hold, in two halves, and
-* counts only if frequency and swing agree between them (settled). A band with
-* an unsettled point runs once more with holds 2.5 times as long; the post step
-* takes the last line of each point.
+* One run a band: start-up at 0.3 V for 2.5 ns, then steps to 0.4, 0.75, 1.1 and
+* 1.2 V, held for 2, 2.5, 2.5 and 2 ns. The two 0.35 V steps get the longer holds:
+* with 2 ns each, at ss_cold the frequency at 0.75 and 1.1 V still moved 26 to
+* 50 MHz between the two halves of the reading in seven bands, which then ran a
+* second time; with 2.5 ns three bands did. Each point is read over the last 0.9 ns of its hold, in two halves,
+* and counts only if frequency and swing agree between them (settled). A band
+* with an unsettled point runs once more with every time 2.5 times as long; the
+* post step takes the last line of each point.
 foreach b 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   foreach stretch 1 2.5
     let hold_s = $stretch*2e-9
+    let mid_s = $stretch*2.5e-9
     let first_s = $stretch*2.5e-9
-    let tend = first_s + 4*hold_s
+    let ends = vector(5)
+    let ends[0] = first_s
+    let ends[1] = ends[0] + hold_s
+    let ends[2] = ends[1] + mid_s
+    let ends[3] = ends[2] + mid_s
+    let ends[4] = ends[3] + hold_s
+    let tend = ends[4]
     alterparam band=$b
     alterparam tstep=$&first_s
     alterparam hold=$&hold_s
+    alterparam hold_mid=$&mid_s
     reset
 
     * reset restores the deck's options, so the integration is set after it;
@@ -53,7 +64,7 @@ foreach b 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     let var_max = 0
     let bank_max = 0
     foreach v 0.3 0.4 0.75 1.1 1.2
-      let t_end = first_s + k*hold_s
+      let t_end = ends[k]
       let a0 = t_end - 0.9n
       let b0 = t_end - 0.45n
       let k = k + 1

@@ -1,7 +1,7 @@
 * VCO with its loads: buffer into 50 ohm, prescaler input and first stage
 * Shared by the core, tune, startup, pnoise and match benches. The deck sets band,
 * enable (0 or 1), the enable edge ten, and the tuning steps: vt until tstep, then
-* vt1 to vt4, each held for hold.
+* vt1 to vt4: vt1 held for hold, vt2 and vt3 for hold_mid, and vt4 to the end.
 
 .param parked={(band<4)+(band<8)+(band<11)+(band<14)}
 
@@ -16,7 +16,8 @@ vddd vddd 0 {vddd}
 ven ensrc 0 pwl(0 {vddd*enable} {ten} {vddd*enable} {ten+50p} {vddd})
 ren ensrc en 200
 vtn tunesrc 0 pwl(0 {vt} {tstep} {vt} {tstep+50p} {vt1} {tstep+hold} {vt1} {tstep+hold+50p} {vt2}
-+ {tstep+2*hold} {vt2} {tstep+2*hold+50p} {vt3} {tstep+3*hold} {vt3} {tstep+3*hold+50p} {vt4})
++ {tstep+hold+hold_mid} {vt2} {tstep+hold+hold_mid+50p} {vt3} {tstep+hold+2*hold_mid} {vt3}
++ {tstep+hold+2*hold_mid+50p} {vt4})
 rtn tunesrc vtune 100
 
 * bank and park codes in both polarities, as the logic holds them
