@@ -92,9 +92,9 @@ foreach b 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
       * is read; ngspice does not check the PSP devices itself. The 50 ps steps
       * of the bench's tuning source kick the gates, which no loop filter does.
       * A let whose node name comes out wrong fails and leaves the previous d in
-      * place, so the log must carry no "RHS ... invalid" error. Braces end a
-      * variable name before a dot, and index has no underscore because ngspice
-      * does not expand $&a_b inside $tunes[...].
+      * place; the post step fails the run on ngspice's "RHS ... invalid" line.
+      * Braces end a variable name before a dot, and index has no underscore
+      * because ngspice does not expand $&a_b inside $tunes[...].
       set tunes = ( vtune xvar.tune0 xvar.tune1 xvar.tune2 xvar.tune3 )
       let index = 0
       foreach group main trim0 trim1 trim2 trim3

@@ -49,6 +49,15 @@ def test_negative_lv_value_fails(tmp_path):
         soa_figures(write(tmp_path / "run.log", "lv_gate_v a -0.2"))
 
 
+def test_failed_let_fails(tmp_path):
+    # ngspice's own words when a node named in a let does not exist
+    log = write(tmp_path / "run.log", "lv_gate_v a 1.2",
+                'Warning from checkvalid: vector xvar.xmainh.gq is not available or has zero length.',
+                'Error: RHS "abs(v(xvar.xmainh.gq))" invalid', "lv_gate_v b 1.2")
+    with pytest.raises(ValueError, match="RHS"):
+        soa_figures(log)
+
+
 def test_tune_log_tail():
     # the varactors of band 0 peak at 1.62 V, just over the limit
     figures = soa_figures(Path(__file__).parent / "cases" / "tune_band0_tail.log")

@@ -12,6 +12,10 @@ NPN_WARNING = re.compile(r"^Instance: .* has exceeded \w+_max=")
 LV_GATE_LIMIT_V = 1.6
 LV_TAG = "lv_gate_v"
 
+# A let that names a missing node fails with this line and leaves the vector it
+# was to set at its old value, so a measure after it reads the previous node.
+FAILED_LET = re.compile(r'^Error: RHS ".*" invalid')
+
 
 def lv_gate_rows(log) -> list[tuple[str, float]]:
     """Every 'lv_gate_v LABEL VALUE' line as (label, volts); at least one must be there."""
@@ -24,8 +28,11 @@ def lv_gate_rows(log) -> list[tuple[str, float]]:
 
 def soa_figures(log) -> dict[str, float]:
     lv = lv_gate_rows(log)
-    text = Path(log).read_text(errors="replace")
-    npn = sum(1 for line in text.splitlines() if NPN_WARNING.match(line))
+    lines = Path(log).read_text(errors="replace").splitlines()
+    for number, line in enumerate(lines, 1):
+        if FAILED_LET.match(line):
+            raise ValueError(f"{log}:{number}: {line.strip()}; the lv gate figures may come from another node")
+    npn = sum(1 for line in lines if NPN_WARNING.match(line))
     over = sum(1 for _, value in lv if value > LV_GATE_LIMIT_V)
     return {
         "soa_warnings": npn + over,
