@@ -49,7 +49,7 @@ band-table: build
 		signoff sim $(CONFIG) tune --corner $$corner -j 1 --out build/corners/tune_$$corner \
 			> build/corners/tune_$$corner.out 2>&1 & \
 	done; wait
-	python3 -m waltz.band_report $(foreach corner,$(CORNERS),$(corner)=build/corners/tune_$(corner)/spec/tune/$(corner)/run.log) \
+	python3 -m waltz.band_report $$(git rev-parse --short HEAD) $(foreach corner,$(CORNERS),$(corner)=build/corners/tune_$(corner)/spec/tune/$(corner)/run.log) \
 		> doc/band_table.rst
 
 clean:
