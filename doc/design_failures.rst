@@ -165,8 +165,10 @@ window: band 0 moved 0.8 GHz between 0.4 and 1.1 V and hardly at all outside,
 which put KVCO at 1.28 GHz/V. The two gate biases are now 0.4 V apart. A step
 made by the replica current through a resistor is PTAT and moved the
 small-signal centre by 90 mV between ss_cold and ff_hot, so the two levels
-are now two replicas on two taps of the temperature-flat level, and the
-centre stays within 11 mV at tt, ss_cold and ff_hot (varbias bench).
+are now two replicas on two taps of one level, and the small-signal centre
+stays within 11 mV at tt, ss_cold and ff_hot (varbias bench). The level was
+meant to be flat in temperature; a later hand estimate puts it at about
+-0.55 mV/K (second attempt on the tuning centre, below).
 
 Tuning node too slow for the settle test
 ----------------------------------------
@@ -397,9 +399,30 @@ overdrive and with it both gate biases. The centres fell by 13 mV at
 highf_cold (0.812 V, still above 0.8) and by 27 mV at lowf_hot (0.708 V, 8 mV
 from the lower limit), since the overdrive's shift grows with temperature. The
 SOA count rose at highf_cold (44 warnings against 36 in the CI run of 0400b01),
-and the tune bench's operating point failed at ff_hot. The replicas went back to 1 um. A shift that holds
-over temperature has to come from the level under both replicas, and the
-spread across the bands from an even swing (the amplitude loop).
+and the tune bench's operating point failed at ff_hot. The replicas went back
+to 1 um. The cause given at the time, an overdrive shift that grows with
+temperature, is wrong: attempt 2 repeated the change on the varbias bench and
+found the gate shift flat (-43 mV at highf_cold, -44 mV at lowf_hot).
+
+Attempt 2 (2026-12-23, varbias at all five corners and tune at highf_cold,
+lowf_hot and ff_hot, schematic, in a separate tree that was not committed):
+what differs between corners is how far a centre moves for a given gate
+shift, about 0.3 of it at highf_cold and 0.6 at lowf_hot, so no shift that is
+flat in temperature can meet both. The level under the replicas was not flat
+either (about -0.55 mV/K by hand). It was made flat: the level became a tap
+160 um of rppd below the Vbe-plus-PTAT node, xrptat went from 11.5 to 10 um,
+and the divider xrdrop/xrtrim from 86/85 to 240/150 um, so the replica currents
+add a PTAT drop across it. Both gates fell by about 100 mV at 0 C and 45 to
+53 mV at 85 C, as the hand estimate said. Every centre came inside the window
+at the three corners run (highf_cold 0.709 to 0.799 V, lowf_hot 0.707 to
+0.773 V, ff_hot 0.745 to 0.790 V), and the ff_hot operating point converged.
+Not taken: bands 0 to 3, whose swing is smallest, moved more than twice as far
+as bands 11 to 15, and their curves went flat above 1.1 V, so the half-span
+margin fell to -55 MHz at highf_cold and -4 MHz at ff_hot, the least overlap to
+30.6 %, and the SOA count at highf_cold rose from 36 to 48 (32 of them npn
+warnings in the first picoseconds after the start kick). tt and ss_cold were
+not run. The centre of a band follows its swing, so the spread across bands
+needs an even swing (the amplitude loop), not a shift of the gate bias.
 
 KVCO of the first band of a park group
 --------------------------------------
