@@ -49,6 +49,14 @@ def test_negative_lv_value_fails(tmp_path):
         soa_figures(write(tmp_path / "run.log", "lv_gate_v a -0.2"))
 
 
+def test_band_run_twice_counts_once(tmp_path):
+    figures = soa_figures(write(tmp_path / "run.log", "lv_gate_v varactor_band14 1.7",
+                                "lv_gate_v bank_band14 1.1", "lv_gate_v varactor_band14 1.65",
+                                "lv_gate_v bank_band14 1.1", "lv_gate_v varactor_band15 1.5"))
+    assert figures["soa_warnings"] == 1
+    assert figures["lv_gate_max_v"] == pytest.approx(1.65)
+
+
 def test_failed_let_fails(tmp_path):
     # ngspice's own words when a node named in a let does not exist
     log = write(tmp_path / "run.log", "lv_gate_v a 1.2",

@@ -27,7 +27,9 @@ def lv_gate_rows(log) -> list[tuple[str, float]]:
 
 
 def soa_figures(log) -> dict[str, float]:
-    lv = lv_gate_rows(log)
+    # A band that runs twice prints its labels twice; its last run stands. The
+    # npn lines carry no band, so those of a first run still count.
+    lv = list(dict(lv_gate_rows(log)).items())
     lines = Path(log).read_text(errors="replace").splitlines()
     for number, line in enumerate(lines, 1):
         if FAILED_LET.match(line):
