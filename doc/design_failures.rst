@@ -443,6 +443,23 @@ taken. The spread that has to go is the saw-tooth within each park group
 (about 1.2 to 1 at every corner), which needs finer parking, not a smaller
 varactor.
 
+Attempt 2 (2026-12-23, varbias and core at ss_cold, ff_hot and tt, tune at
+ss_cold, ff_hot and highf_cold, schematic, in a separate tree that was not
+committed): the lower gate bias was moved down to spread the large-signal C-V
+over the tuning range. 17 um of the divider went from below the tap to above
+it (xrdrop 103 um, xrtrim 68 um, the same 171 um in all, so vgh stayed put),
+which lowered vgl by 93 mV at ss_cold and 89 mV at ff_hot and put the two
+biases about 0.5 V apart. At ss_cold the greatest KVCO fell from 1.41 to
+1.19 GHz/V (band 4) with a half-span margin of 47 MHz, but the centres rose by
+about 30 mV to 0.810 V. At ff_hot the half-span margin fell to -22 MHz and at
+highf_cold to -32 MHz: with the lower section's C-V pushed below 0.3 V every
+band loses about 4 to 6 % of its span, most of it from the lower half, which
+already sets the margin at those corners. A first try with vgl 190 mV lower
+gave 0.98 GHz/V at ss_cold with a half-span margin of -107 MHz and centres up
+to 0.86 V. Not taken. The lower tap alone cannot meet both rows, because
+KVCO needs about 85 mV of shift at ss_cold and the ff_hot margin is lost at
+any shift. tt and lowf_hot were not run with tune, nor was the main bench.
+
 Output power at the wcs corners
 -------------------------------
 
