@@ -1,4 +1,4 @@
-* AC-coupled emitter-follower output buffer, 50 ohm per side
+* AC-coupled output buffer, 50 ohm per side: a common-emitter stage, then emitter followers
 
 * The follower bases sit near vcc, the highest level available, so the sinks keep
 * over 0.3 V at the trough of the swing at ss_cold; the sinks are mirrored from a
@@ -6,12 +6,31 @@
 
 .subckt out_buffer vcc inp inn outp outn gnd
 
-* input coupling, 24 fF: in series with the follower's input the tank sees
-* under 10 fF
-xcip inp bp cap_cmim w=4u l=4u
-xcin inn bn cap_cmim w=4u l=4u
+* input coupling, 19 fF: in series with the gain stage's input the tank sees
+* 8 to 11 fF
+xcip inp gp cap_cmim w=3.5u l=3.5u
+xcin inn gn cap_cmim w=3.5u l=3.5u
 
-* base feed from vcc, about 1.1 kohm
+* gain stage bias: a replica at about 0.65 mA at tt, 4.2 kohm to each base
+xrref vcc bias gnd rppd w=1u l=3u b=0
+xqref bias bias gnd gnd npn13G2 Nx=1
+xrgp bias gp gnd rppd w=0.5u l=8u b=0
+xrgn bias gn gnd rppd w=0.5u l=8u b=0
+
+* gain stage, one Nx=1 a side with grounded emitters, 720 ohm loads
+xqap colp gp gnd gnd npn13G2 Nx=1
+xqan coln gn gnd gnd npn13G2 Nx=1
+xrcp vcc colp gnd rppd w=2u l=5u b=0
+xrcn vcc coln gnd rppd w=2u l=5u b=0
+
+* interstage coupling, 97 fF. Each collector drives the other side's follower,
+* so outp keeps the phase of inp. At the trough of its collector swing the gain
+* stage goes into forward Vbc, up to about 0.8 V with the largest tank swings
+* (buffer alone, ideal drive), which limits its output there.
+xc2p coln bp cap_cmim w=8u l=8u
+xc2n colp bn cap_cmim w=8u l=8u
+
+* follower base feed from vcc, about 1.1 kohm
 xrbp vcc bp gnd rppd w=1u l=4u b=0
 xrbn vcc bn gnd rppd w=1u l=4u b=0
 

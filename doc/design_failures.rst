@@ -473,6 +473,29 @@ from 0.205 to 0.201 V. Not taken alone: the tank swing of the last band of a
 park group has to rise (the amplitude loop), and larger coupling then adds
 margin on top.
 
+Attempt 2, taken (2026-12-23, schematic): a single transistor fed from the
+tank through the roughly 10 fF the tank can afford gives about
+omega_T C_in v_in of output current, 2 to 3 mA from 0.21 V against the
+3.17 mA peak that -6 dBm into 50 ohm needs, so the buffer needs voltage gain
+ahead of the followers. A tailed pair does not fit under 1.425 V (its tail
+sat at 0.14 to 0.19 V), so each side got a common-emitter npn13G2 (Nx=1,
+grounded emitter) fed from the tank through 19 fF and biased from a diode
+replica through 4.2 kohm; its collector drives the other side's follower
+through 97 fF. With 360 ohm loads and about 1.6 mA a side (tune bench at
+lowf_hot, ss_cold, highf_cold and ff_hot) the weaker side was -5.29, -4.42,
+-1.15 and -0.99 dBm, but the buffer drew about 6.5 mA more at ff_hot, which
+put the whole circuit near 120 mW there. The loads were doubled to 720 ohm and
+the replica's feed lengthened from 1.2 to 3 um (about 0.65 mA a side at tt):
+-5.67 dBm at lowf_hot and -4.53 dBm at ss_cold (tune bench), and 117.0 mW at
+ff_hot in the main bench, which still picked band 10 with a hold margin of
+288 MHz. The smallest tank swing fell from 0.207 to 0.193 V at lowf_hot,
+because the stage's base resistance and Miller capacitance load the tank
+about 0.3 mS a side. At the trough of its collector swing the stage goes into
+forward Vbc, up to about 0.8 V at the largest swings (buffer alone, ideal
+drive); no bench checks forward Vbc, since the card's vbc_max is for reverse
+bias only. The bias of the stage follows vcc through its feed resistor, unlike
+the follower sinks, which are mirrored from a peaking source.
+
 Output vectors of the cosim wider than 32 bits
 ----------------------------------------------
 

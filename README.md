@@ -9,7 +9,7 @@ replicas, and a 15-unit thermometer cap_cmim bank, which give 16 coarse bands.
 The tail current steps up with the band code, from 9.6 to 30.0 mA at tt (bias
 bench, schematic, in the CI run named under Results), so that
 the swing varies less across bands; there is no amplitude loop yet. An
-emitter-follower buffer drives 50 ohm per side. A CML divide-by-64 ripple prescaler counts the VCO, and a
+output buffer (a common-emitter stage and emitter followers) drives 50 ohm per side. A CML divide-by-64 ripple prescaler counts the VCO, and a
 SystemVerilog FSM compares its counts with a 100 MHz reference at power-up, so
 the band it picks holds the target with the tuning voltage mid-window. Every
 block is a hand-written transistor netlist.
