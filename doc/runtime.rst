@@ -181,6 +181,22 @@ Attempts on the budget:
   VBIC devices here are evaluated at every iteration either way.
 - Trapezoidal in place of Gear: the same number of Newton iterations and the
   same run time at tt and ss_cold.
+- Trapezoidal at a 2 ps step in the main bench (commit cf9c491). On 20 ns of
+  the main bench at tt, against trapezoidal at 0.5 ps, Gear order 2 at 1 ps
+  read the VCO 1.04 % low in 98.9 s, trapezoidal at 1 ps 0.21 % low in
+  103.1 s, at 1.5 ps 0.56 % low in 78.9 s, and at 2 ps 1.04 % low in 60.5 s
+  (Gear order 2 at 2 ps: 3.9 % low). Trapezoidal at 2 ps therefore keeps the
+  bias the bench had and takes 61 % of the CPU. The whole bench at five
+  corners, run five at a time outside CI, picked the same bands as the CI run
+  of bbc17ba, with hold margins that moved by -6 (tt), 0 (ss_cold, lowf_hot),
+  +6 (ff_hot) and -12 MHz (highf_cold), in 15.0 to 22.6 minutes a corner and
+  91.7 in all.
+- Tune holds (commit cf9c491): the 0.75 and 1.1 V points, each after a 0.35 V
+  step, are held 2.5 ns in place of 2 ns. At ss_cold three bands ran a second
+  time in place of seven, and at tt none in place of two; a band's first run
+  is 11.5 ns in place of 10.5. Run alone, the tune bench took 50.4 minutes
+  at five corners, about what it took in the CI run of bbc17ba, so this
+  change buys better-settled readings and no time.
 
 A profile of 12 ns of the main bench at tt (perf, 499 Hz) puts 26 % of the time
 in the PSP model's evaluation, 20 % in libm (mostly pow, called by the compact
