@@ -134,8 +134,9 @@ five corners, schematic) named in the README.
        side at 0.47 mA per Nx. A 20 ohm rppd in the centre-tap feed damps the
        common mode, which the emitter tuning leaves without capacitance.
      - Project rows ``core_margin`` (at least 2 at band 15, vtune 0.3 V) and
-       ``core_common_mode`` (core bench), ``startup``. Open: core_margin 2.21
-       at tt, 1.18 at lowf_hot (pending); common mode and start-up met.
+       ``core_common_mode`` (core bench), ``startup``. Open: core_margin 2.19
+       at tt, 1.16 at lowf_hot in the CI run of 9fba5be (pending); common
+       mode and start-up met.
    * - R3-2
      - serious
      - The lower gate tap at 0.75 vcc and an upper one that follows vcc move the
@@ -145,9 +146,9 @@ five corners, schematic) named in the README.
        level from a peaking current source, with no vcc term (var_bias).
      - varbias bench (small-signal centre and its supply shift); project rows
        ``tuning_centre_low`` and ``tuning_centre_high`` (tune), and
-       ``half_span_margin``. Half-span margin met at five corners (7.3 MHz at
-       ff_hot) after the boundary units were cut; centre up to 0.824 V at
-       highf_cold (pending).
+       ``half_span_margin``. Half-span margin met at five corners (4.25 MHz at
+       ff_hot in the CI run of 9fba5be) after the boundary units were cut;
+       centre up to 0.817 V at highf_cold (pending, two attempts).
    * - R3-3
      - serious
      - The tail reference is (vcc - Vbe)/R: 0.73 to 1.37 times typical, 0.22 V
@@ -174,8 +175,9 @@ five corners, schematic) named in the README.
      - Output buffer sinks have 0.17 V across them at ss_cold before any swing.
      - Followers fed from vcc through 1.1 kohm, sinks from a peaking current
        source; at least 0.3 V at the trough at ss_cold (bias bench).
-     - ``output_power`` at five corners. Open: -11.1 dBm at lowf_hot, from
-       the tank swing rather than the buffer (pending).
+     - ``output_power`` at five corners. Met since a common-emitter gain
+       stage went ahead of the followers: -5.67 dBm at lowf_hot in the CI run
+       of 9fba5be (design failure notes, output power).
    * - R3-6
      - serious
      - CML follower sinks at 1.68 V Vce at tt and 1.88 V at ff_hot; varactor
@@ -184,31 +186,33 @@ five corners, schematic) named in the README.
        gate capacitance, gate bias below 1.35 V; bank off nodes at vddd/2.
      - Project rows ``soa_tune`` and ``soa_prescaler``: ngspice's own npn
        warnings plus the benches' measures of every lv gate. soa_prescaler met;
-       soa_tune open (varactor gates up to 1.99 V at highf_cold, pending).
+       soa_tune open (varactor gates up to 1.99 V at highf_cold, pending). A
+       band that the tune bench runs twice now counts once.
    * - R3-7
      - moderate
      - pnoise runs band 8 at every corner.
      - The bench walks the bands on measured frequency to the one that holds
        26.0 GHz, then takes vtune to 26.0 GHz with two secant steps.
-     - ``phase_noise_10mhz``. Met: -119.0 dBc/Hz at worst (lowf_hot).
+     - ``phase_noise_10mhz``. Met: -118.6 dBc/Hz at worst (lowf_hot, CI run
+       of 9fba5be).
    * - R3-8
      - serious
      - calibrates has no figure at ss_cold and lowf_hot ('timestep too small').
      - The logic's second output vector was bridged out of order; now in
        order, checked in the cosim smoke test and in the main bench, with
-       200 ohm between the logic and each line and Gear integration (design
-       failure notes).
+       200 ohm between the logic and each line (design failure notes).
      - ``calibrates_typical``, ``calibrates``, ``power``: met at all five
-       corners in the CI runs of ab449d5 and bbc17ba (279 to 371 MHz of hold margin). The
-       stops came from the bridge and cosim delays, which sat on the 1 ps step
-       grid; they are now off it (design failure notes).
+       corners in the CI runs of ab449d5 and bbc17ba (Gear at 1 ps) and of
+       9fba5be (trapezoidal at 2 ps, 270 to 366 MHz of hold margin). The stops
+       came from the bridge and cosim delays, which sat on the grid of the
+       maximum step; they are now off it (design failure notes).
    * - R3-9
      - moderate
      - The prescaler is tested only at 0.45 V a side.
      - Also driven at 0.25 V a side at 22.0 and 31.6 GHz; tune gates the
        smallest tank swing at 3 dB above that.
      - Project rows ``prescaler_ratio_low_top``, ``prescaler_ratio_low_bottom``,
-       ``prescaler_drive_margin``. Ratios met; drive margin open (0.21 V at
+       ``prescaler_drive_margin``. Ratios met; drive margin open (0.19 V at
        lowf_hot, pending).
    * - R3-10
      - serious
@@ -216,9 +220,10 @@ five corners, schematic) named in the README.
        minutes.
      - Fewer static OSDI devices, settled readings in one transient a band,
        KLU in the decks without .noise.
-     - doc/runtime.rst. The CI run of 0400b01 took about 182 core-minutes,
-       37.5 for the longest run, inside 190 and 40; open against this stage's
-       150 (pending), with the main bench at 15 to 38 minutes a corner.
+     - doc/runtime.rst. The CI run of 9fba5be took about 200 core-minutes,
+       30.4 for the longest run: inside 40 for one run, over both 190 and
+       this stage's 150 (pending), with the main bench at 17.6 to 30.4 minutes
+       a corner at its 2 ps step.
    * - R3-11
      - moderate
      - The Leeson estimate takes an 85 to 96 MHz flicker corner from the tail

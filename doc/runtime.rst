@@ -72,15 +72,18 @@ step (band 15, vtune 0.3 V, tt, read from 2 to 3 ns):
      - -4.1 %
      - 1264
 
-Trapezoidal integration at 1 ps stays. Looser Newton tolerances (vntol 1e-5 or
+Trapezoidal integration at 1 ps stays in every bench but main, which runs at
+2 ps (see the attempts on the budget below). Looser Newton tolerances (vntol 1e-5 or
 1e-4 with abstol 1e-9, reltol 3e-3) saved 1 to 5 % of the iterations.
 
 Per bench
 ---------
 
-From the CI run of commit bbc17ba on a clean clone with an empty HOME (8 cores,
-up to eight runs at once), which ended SIGNOFF OPEN. The time of each run is
-from its deck being written to its log's last line, one thread on one core.
+From the CI run of commit 9fba5be on a clean clone with an empty HOME (8 cores,
+up to eight runs at once). The time of each run is from its deck being written
+to its log's last line, one thread on one core. That run ended SIGNOFF FAIL on
+one item, a pending row (output_power) that its figures had met; the benches
+and cells were those of the commit after it.
 
 .. list-table::
    :header-rows: 1
@@ -93,46 +96,46 @@ from its deck being written to its log's last line, one thread on one core.
    * - bias
      - 5
      - 0.2
-     - 0.0
-     - ff_hot=0.0 highf_cold=0.0 lowf_hot=0.0 ss_cold=0.0 tt=0.0
+     - 0.1
+     - ff_hot=0.0 highf_cold=0.0 lowf_hot=0.1 ss_cold=0.0 tt=0.0
    * - core
      - 5
      - 0.2
-     - 0.0
-     - ff_hot=0.0 highf_cold=0.0 lowf_hot=0.0 ss_cold=0.0 tt=0.0
+     - 0.1
+     - ff_hot=0.0 highf_cold=0.0 lowf_hot=0.1 ss_cold=0.0 tt=0.0
    * - main
      - 5
-     - 136.0
-     - 33.0
-     - ff_hot=27.7 highf_cold=33.0 lowf_hot=23.3 ss_cold=25.8 tt=26.2
+     - 109.7
+     - 30.4
+     - ff_hot=20.2 highf_cold=30.4 lowf_hot=17.6 ss_cold=22.7 tt=18.7
    * - match
      - 20
-     - 9.2
+     - 9.4
      - 0.5
-     - 20 samples at tt, 0.4 to 0.5 each
+     - 20 samples at tt, 0.42 to 0.5 each
    * - pnoise
      - 5
-     - 3.7
+     - 4.3
      - 1.0
-     - ff_hot=0.9 highf_cold=1.0 lowf_hot=0.7 ss_cold=0.6 tt=0.5
+     - ff_hot=1.0 highf_cold=1.0 lowf_hot=0.8 ss_cold=0.8 tt=0.6
    * - prescaler
      - 5
-     - 6.4
-     - 1.6
-     - ff_hot=1.6 highf_cold=1.2 lowf_hot=1.2 ss_cold=1.3 tt=1.1
+     - 6.8
+     - 1.7
+     - ff_hot=1.7 highf_cold=1.4 lowf_hot=1.3 ss_cold=1.3 tt=1.2
    * - startup
      - 5
-     - 5.5
-     - 1.2
-     - ff_hot=1.2 highf_cold=1.2 lowf_hot=1.1 ss_cold=0.9 tt=1.0
+     - 5.2
+     - 1.1
+     - ff_hot=1.1 highf_cold=1.1 lowf_hot=1.0 ss_cold=1.0 tt=1.0
    * - tune
      - 5
-     - 50.7
-     - 16.8
-     - ff_hot=7.6 highf_cold=9.2 lowf_hot=7.1 ss_cold=16.8 tt=10.0
+     - 59.3
+     - 17.7
+     - ff_hot=10.5 highf_cold=11.9 lowf_hot=9.1 ss_cold=17.7 tt=10.0
    * - faults
      - 5
-     - 5.4
+     - 5.5
      - 1.5
      - prescaler hold row at five corners (freeze_swapped); the logic testbench fault adds seconds
 
@@ -140,21 +143,21 @@ from its deck being written to its log's last line, one thread on one core.
 Budget
 ------
 
-The CI run of bbc17ba took about 217 core-minutes of sign-off CPU (211.9 in the
-spec runs and 5.4 for the faults) and 35 minutes of wall time on 8 cores. The
-longest single run was the main bench at highf_cold, 33.0 minutes, inside the
-40 minutes for one run. The sum is not inside the budget: it is over both the
-150 core-minutes of this stage and the two-core ceiling of 190
-(``ci_two_core_budget`` in signoff/pending), and on two cores this CI would
-take close to two hours. The CI run of ab449d5, with the same cells and decks,
-took about 248 core-minutes; the difference is the load of the machine.
+The CI run of 9fba5be took about 200 core-minutes of sign-off CPU (195.0 in the
+spec runs and 5.5 for the faults) and 33 minutes of wall time on 8 cores. The
+longest single run was the main bench at highf_cold, 30.4 minutes, inside the
+40 minutes for one run. The sum is still not inside the budget: it is over
+both the 150 core-minutes of this stage and the two-core ceiling of 190
+(``ci_two_core_budget`` in signoff/pending).
 
-The rise from 182 core-minutes in the CI run of 0400b01 is the main bench
-running to its end at every corner. Before, three of its five runs stopped at
-282 ns; now each runs the whole 370 ns, about 370 thousand time points, 23 to
-33 minutes a corner and 136 core-minutes in all. That is the whole circuit at a
-1 ps step through the calibration's trials of six reference cycles each and the
-reading after done, and no setting tried below shortens it much.
+The main bench fell from 136 to 110 core-minutes with the 2 ps step. Run five
+at a time on an otherwise idle machine, the same main runs took 91.7 minutes
+and the five tune runs 50.4, against 109.7 and 59.3 with eight runs at once in
+CI; these runs were not made on a two-core machine, and the budget counts the
+CI run. The main bench is the whole circuit at a 2 ps step through the
+calibration's five trials of six reference cycles each and the reading after
+done; the next lever is the cost of each time point (the static OSDI devices)
+rather than the number of points.
 
 Attempts on the budget:
 
@@ -194,9 +197,10 @@ Attempts on the budget:
 - Tune holds (commit cf9c491): the 0.75 and 1.1 V points, each after a 0.35 V
   step, are held 2.5 ns in place of 2 ns. At ss_cold three bands ran a second
   time in place of seven, and at tt none in place of two; a band's first run
-  is 11.5 ns in place of 10.5. Run alone, the tune bench took 50.4 minutes
-  at five corners, about what it took in the CI run of bbc17ba, so this
-  change buys better-settled readings and no time.
+  is 11.5 ns in place of 10.5. Run five at a time outside CI the tune bench
+  took 50.4 minutes at five corners, and in the CI run of 9fba5be 59.3,
+  against 50.7 in that of bbc17ba, so this change buys better-settled
+  readings and no time.
 
 A profile of 12 ns of the main bench at tt (perf, 499 Hz) puts 26 % of the time
 in the PSP model's evaluation, 20 % in libm (mostly pow, called by the compact

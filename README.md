@@ -33,35 +33,35 @@ block is a hand-written transistor netlist.
 
 The table is the sign-off's own (`build/signoff/waltz_tank/spec/table.md`) from
 the CI run of `.ci/run` on a clean clone with an empty HOME on 2026-12-23
-(commit bbc17ba, about 217 core-minutes, 35 minutes on 8 cores). Every figure
+(commit 9fba5be, about 200 core-minutes, 33 minutes on 8 cores). Every figure
 comes from the schematic netlists with estimated wire loads; no block is drawn
 yet. The whole circuit calibrates at all five corners:
 
 | Corner | Band picked | Hold margin (MHz) | Power (mW) |
 |---|---|---|---|
-| tt | 8 | 371 | 79.0 |
-| ss_cold | 5 | 284 | 61.8 |
-| lowf_hot | 5 | 342 | 65.1 |
-| ff_hot | 10 | 279 | 110.7 |
-| highf_cold | 11 | 333 | 104.4 |
+| tt | 8 | 366 | 84.0 |
+| ss_cold | 5 | 270 | 65.6 |
+| lowf_hot | 5 | 313 | 68.9 |
+| ff_hot | 10 | 288 | 117.0 |
+| highf_cold | 11 | 299 | 110.8 |
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Whole circuit, 40 ns counts, vtune held at 0.75 V, calibrates to 26.0 GHz: the band picked holds 26.0 GHz within 0.3 to 1.2 V (margin) | at least 0 | 371.31 | MHz | tt | 371.31 | 371.31 | met on the schematic |
-| The same calibration at every corner | at least 0 | 279.01 | MHz | ff_hot | 279.01 | 371.31 | met on the schematic |
-| Power from every rail of the transistor circuit while calibrating | at most 120 | 79.039 | mW | tt | 79.039 | 79.039 | met on the schematic |
-| Lowest frequency that some band reaches within 0.3 to 1.2 V | at most 24 | 23.776 | GHz | highf_cold | 21.703 | 23.776 | met on the schematic |
-| Highest frequency that some band reaches within 0.3 to 1.2 V | at least 28 | 28.86 | GHz | lowf_hot | 28.86 | 30.808 | met on the schematic |
-| Least overlap of adjacent bands, as a share of the wider band's span | at least 30 | 40.27 | % | ff_hot | 40.27 | 48.312 | met on the schematic |
-| Least mean KVCO over 0.4 to 1.1 V, over every band | at least 0.5 | 0.91314 | GHz/V | highf_cold | 0.91314 | 1.089 | met on the schematic |
-| Greatest mean KVCO over 0.4 to 1.1 V, over every band | at most 1.2 | 1.4144 | GHz/V | ss_cold | 1.1247 | 1.4144 | missed on the schematic |
-| Output into 50 ohm, the weaker side, over every band and tuning point | at least -6 | -11.086 | dBm | lowf_hot | -11.086 | -2.9494 | missed on the schematic |
-| Stretch: 0 dBm output per side | at least 0 | -11.086 | dBm | lowf_hot | -11.086 | -2.9494 | missed on the schematic (stretch) |
-| Phase noise at 10 MHz offset from 26 GHz (estimate: extracted tank Q, .noise, Leeson) | at most -110 | -119 | dBc/Hz | lowf_hot | -127.9 | -119 | met on the schematic |
-| Stretch: phase noise at 1 MHz offset (estimate) | at most -95 | -92.487 | dBc/Hz | lowf_hot | -104.79 | -92.487 | missed on the schematic (stretch) |
-| Amplitude reaches 90% of final within 3 ns of enable, lowest band | at most 3 | 1.3115 | ns | lowf_hot | 0.80039 | 1.3115 | met on the schematic |
-| Band-centre frequency under mismatch: in each sample the band nearest 26.0 GHz at 0.75 V holds it within 0.3 to 1.2 V | at least 0 | 32.176 | MHz | tt sample 12 | 32.176 | 480.31 | met on the schematic |
-| Tail current under mismatch: each side still gives at least -6 dBm into 50 ohm | at least -6 | -3.7346 | dBm | tt sample 1 | -3.7346 | -1.5341 | met on the schematic |
+| Whole circuit, 40 ns counts, vtune held at 0.75 V, calibrates to 26.0 GHz: the band picked holds 26.0 GHz within 0.3 to 1.2 V (margin) | at least 0 | 366.09 | MHz | tt | 366.09 | 366.09 | met on the schematic |
+| The same calibration at every corner | at least 0 | 269.91 | MHz | ss_cold | 269.91 | 366.09 | met on the schematic |
+| Power from every rail of the transistor circuit while calibrating | at most 120 | 84.015 | mW | tt | 84.015 | 84.015 | met on the schematic |
+| Lowest frequency that some band reaches within 0.3 to 1.2 V | at most 24 | 23.766 | GHz | highf_cold | 21.724 | 23.766 | met on the schematic |
+| Highest frequency that some band reaches within 0.3 to 1.2 V | at least 28 | 28.909 | GHz | lowf_hot | 28.909 | 30.779 | met on the schematic |
+| Least overlap of adjacent bands, as a share of the wider band's span | at least 30 | 40.382 | % | ff_hot | 40.382 | 47.742 | met on the schematic |
+| Least mean KVCO over 0.4 to 1.1 V, over every band | at least 0.5 | 0.92271 | GHz/V | highf_cold | 0.92271 | 1.108 | met on the schematic |
+| Greatest mean KVCO over 0.4 to 1.1 V, over every band | at most 1.2 | 1.4261 | GHz/V | ss_cold | 1.1257 | 1.4261 | missed on the schematic |
+| Output into 50 ohm, the weaker side, over every band and tuning point | at least -6 | -5.6677 | dBm | lowf_hot | -5.6677 | -1.2649 | met on the schematic |
+| Stretch: 0 dBm output per side | at least 0 | -5.6677 | dBm | lowf_hot | -5.6677 | -1.2649 | missed on the schematic (stretch) |
+| Phase noise at 10 MHz offset from 26 GHz (estimate: extracted tank Q, .noise, Leeson) | at most -110 | -118.63 | dBc/Hz | lowf_hot | -127.77 | -118.63 | met on the schematic |
+| Stretch: phase noise at 1 MHz offset (estimate) | at most -95 | -92.117 | dBc/Hz | lowf_hot | -104.65 | -92.117 | missed on the schematic (stretch) |
+| Amplitude reaches 90% of final within 3 ns of enable, lowest band | at most 3 | 1.3111 | ns | lowf_hot | 0.80029 | 1.3111 | met on the schematic |
+| Band-centre frequency under mismatch: in each sample the band nearest 26.0 GHz at 0.75 V holds it within 0.3 to 1.2 V | at least 0 | 37.017 | MHz | tt sample 12 | 37.017 | 486.46 | met on the schematic |
+| Tail current under mismatch: each side still gives at least -6 dBm into 50 ohm | at least -6 | -3.1237 | dBm | tt sample 17 | -3.1237 | -1.57 | met on the schematic |
 | 80 ns counts: 40 targets from 24.5 to 27.5 GHz each land in a band that holds them within 0.3 to 1.2 V (model) | at least 40 |  | targets |  |  |  | not measured |
 | Longest of those calibrations (model) | at most 1000 |  | ns |  |  |  | not measured |
 | Failures of the self-checking bench of the logic around the model | at most 0 |  | failures |  |  |  | not measured |
@@ -71,19 +71,19 @@ yet. The whole circuit calibrates at all five corners:
 | Period of the /64 clock that timing is closed at | at most 2 |  | ns |  |  |  | not measured |
 | Worst setup and hold slack at the slow corner with 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Worst setup and hold slack at the fast corner with 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Each half of every band, less half a step and one 40 ns count plus 25 MHz, so the nearest pick always holds its target | at least 0 | 7.3 | MHz | ff_hot | 7.3 | 94.35 | met on the schematic |
+| Each half of every band, less half a step and one 40 ns count plus 25 MHz, so the nearest pick always holds its target | at least 0 | 4.25 | MHz | ff_hot | 4.25 | 96.05 | met on the schematic |
 | Division ratio of the prescaler at the highest VCO frequency, 31.6 GHz | at least 63.9, at most 64.1 | 63.992 | ratio | ss_cold | 63.992 | 63.994 | met on the schematic |
 | State changes of the frozen prescaler at 31.6 GHz input | at most 0 | 0 | errors | tt | 0 | 0 | met on the schematic |
-| Net negative conductance of the tank over its loss with the core off, band 15, vtune 0.3 V (AC probe) | at least 2 | 1.1776 | ratio | lowf_hot | 1.1776 | 3.3707 | missed on the schematic |
+| Net negative conductance of the tank over its loss with the core off, band 15, vtune 0.3 V (AC probe) | at least 2 | 1.161 | ratio | lowf_hot | 1.161 | 3.3407 | missed on the schematic |
 | Common-mode resonances of the tank with negative conductance, 1 to 200 GHz (AC probe) | at most 0 | 0 | resonances | tt | 0 | 0 | met on the schematic |
 | Core current at band 15, 0.85 to 1.2 times its 29.8 mA at tt | at least 25.3, at most 35.7 | 26.361 | mA | lowf_hot | 26.361 | 33.966 | met on the schematic |
 | Voltage across the tail at band 15 | at least 0.3 | 0.34175 | V | ss_cold | 0.34175 | 0.54766 | met on the schematic |
-| The tail's self-biased loop after a supply ramp from 0 V: distance of its node from the operating point (a dead loop reads about 900 mV) | at least -100, at most 100 | -19.2 | mV | highf_cold | -19.2 | -14.002 | met on the schematic |
+| The tail's self-biased loop after a supply ramp from 0 V: distance of its node from the operating point (a dead loop reads about 900 mV) | at least -100, at most 100 | -19.2 | mV | highf_cold | -19.2 | -14 | met on the schematic |
 | npn13G2 past vce_max or vbe_max (ngspice) and sg13_lv gate past 1.6 V, tank and buffer, every band and tuning point | at most 0 | 36 | warnings | highf_cold | 2 | 36 | missed on the schematic |
 | npn13G2 past vce_max or vbe_max (ngspice) and sg13_lv gate past 1.6 V in the prescaler | at most 0 | 0 | warnings | tt | 0 | 0 | met on the schematic |
-| vtune at which each band reaches the mean of its 0.3 and 1.2 V frequencies, lowest band | at least 0.7 | 0.73475 | V | lowf_hot | 0.73475 | 0.78507 | met on the schematic |
-| The same centre, highest band | at most 0.8 | 0.82485 | V | highf_cold | 0.77932 | 0.82485 | missed on the schematic |
-| Smallest tank swing per side, at least 3 dB above the 0.25 V the prescaler is proven at | at least 0.354 | 0.20666 | V | lowf_hot | 0.20666 | 0.48371 | missed on the schematic |
+| vtune at which each band reaches the mean of its 0.3 and 1.2 V frequencies, lowest band | at least 0.7 | 0.73346 | V | lowf_hot | 0.73346 | 0.78898 | met on the schematic |
+| The same centre, highest band | at most 0.8 | 0.81738 | V | highf_cold | 0.77631 | 0.81738 | missed on the schematic |
+| Smallest tank swing per side, at least 3 dB above the 0.25 V the prescaler is proven at | at least 0.354 | 0.19293 | V | lowf_hot | 0.19293 | 0.47646 | missed on the schematic |
 | Division ratio at 31.6 GHz with 0.25 V per side | at least 63.9, at most 64.1 | 63.993 | ratio | ss_cold | 63.993 | 63.995 | met on the schematic |
 | Division ratio at 22.0 GHz with 0.25 V per side | at least 63.9, at most 64.1 | 63.994 | ratio | ss_cold | 63.994 | 63.995 | met on the schematic |
 
@@ -107,8 +107,8 @@ last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
 means that every miss is on the list in `signoff/pending`, which is printed at
 the end of every CI run.
 
-Run the typical calibration (the main bench at tt; in the CI run of bbc17ba it
-took 26 minutes of one core):
+Run the typical calibration (the main bench at tt; in the CI run of 9fba5be it
+took 19 minutes of one core):
 
     make main
 
