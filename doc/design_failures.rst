@@ -194,9 +194,12 @@ At band 6, 0.75 V, tt, one settled point read 26.031 GHz with the benches'
 integration (trapezoidal, reltol 1e-3, 1 ps step), 26.091 GHz with
 trapezoidal at reltol 1e-4 and 0.1 ps, and 26.088 GHz with Gear at the same
 fine settings. The 0.23 % is the warping of the trapezoidal rule,
-(omega h)^2 / 12 at a 1 ps step. Every bench uses the same setting, so the
-calibration and the band table agree with each other; absolute frequencies
-of the schematic read about 60 MHz low.
+(omega h)^2 / 12 at a 1 ps step. Every bench but main uses the same setting,
+and absolute frequencies of the schematic read about 60 MHz low there. The
+main bench runs trapezoidal at 2 ps, which reads the VCO about 1 % low at
+29.5 GHz (doc/runtime.rst), so it calibrates and reads its hold margin
+against a VCO some 0.6 % lower than the band table's; its figures are
+consistent within the bench.
 
 Follower sinks of the prescaler past vce_max
 --------------------------------------------
@@ -381,8 +384,8 @@ MHz), lowf_hot (band 5, 342 MHz) and ff_hot (band 10, 279 MHz) in `signoff sim`
 runs of the bench on 2026-12-23 (schematic), and at highf_cold (band 11, 333
 MHz). The same decks with trapezoidal integration also calibrated at tt (band
 8, 377 MHz) and ss_cold (band 6, 313 MHz), with the same number of Newton
-iterations as Gear. The bench keeps Gear, which is the integration its five
-corners were run with.
+iterations as Gear. The bench kept Gear at first, and later moved to
+trapezoidal at a 2 ps step, with delays still off its grid (doc/runtime.rst).
 
 Tuning centre of the highest band
 ---------------------------------
