@@ -197,7 +197,7 @@ fine settings. The 0.23 % is the warping of the trapezoidal rule,
 (omega h)^2 / 12 at a 1 ps step. Every bench but main uses the same setting,
 and absolute frequencies of the schematic read about 60 MHz low there. The
 main bench runs trapezoidal at 2 ps, which reads the VCO about 1 % low at
-29.5 GHz (doc/runtime.rst), so it calibrates and reads its hold margin
+29.5 GHz (Run times, attempts on the budget), so it calibrates and reads its hold margin
 against a VCO some 0.6 % lower than the band table's; its figures are
 consistent within the bench.
 
@@ -385,7 +385,8 @@ runs of the bench on 2026-12-23 (schematic), and at highf_cold (band 11, 333
 MHz). The same decks with trapezoidal integration also calibrated at tt (band
 8, 377 MHz) and ss_cold (band 6, 313 MHz), with the same number of Newton
 iterations as Gear. The bench kept Gear at first, and later moved to
-trapezoidal at a 2 ps step, with delays still off its grid (doc/runtime.rst).
+trapezoidal at a 2 ps step, with the delays still off its grid (Run times,
+attempts on the budget).
 
 Tuning centre of the highest band
 ---------------------------------
