@@ -197,9 +197,9 @@ fine settings. The 0.23 % is the warping of the trapezoidal rule,
 (omega h)^2 / 12 at a 1 ps step. Every bench but main uses the same setting,
 and absolute frequencies of the schematic read about 60 MHz low there. The
 main bench runs trapezoidal at 2 ps, which reads the VCO about 1 % low at
-29.5 GHz (Run times, attempts on the budget), so it calibrates and reads its hold margin
-against a VCO some 0.6 % lower than the band table's; its figures are
-consistent within the bench.
+29.5 GHz (Run times, attempts on the budget), so it calibrates and reads its
+hold margin against a VCO some 0.6 % lower than the band table's; its figures
+are consistent within the bench.
 
 Follower sinks of the prescaler past vce_max
 --------------------------------------------
