@@ -79,11 +79,9 @@ Trapezoidal integration at 1 ps stays in every bench but main, which runs at
 Per bench
 ---------
 
-From the CI run of commit 9fba5be on a clean clone with an empty HOME (8 cores,
-up to eight runs at once). The time of each run is from its deck being written
-to its log's last line, one thread on one core. That run ended SIGNOFF FAIL on
-one item, a pending row (output_power) that its figures had met; the benches
-and cells were those of the commit after it.
+From the CI run of commit 67ccf10 on a clean clone with an empty HOME (8 cores,
+up to eight runs at once), which ended SIGNOFF OPEN. The time of each run is
+from its deck being written to its log's last line, one thread on one core.
 
 .. list-table::
    :header-rows: 1
@@ -96,43 +94,43 @@ and cells were those of the commit after it.
    * - bias
      - 5
      - 0.2
-     - 0.1
-     - ff_hot=0.0 highf_cold=0.0 lowf_hot=0.1 ss_cold=0.0 tt=0.0
+     - 0.0
+     - ff_hot=0.0 highf_cold=0.0 lowf_hot=0.0 ss_cold=0.0 tt=0.0
    * - core
      - 5
      - 0.2
-     - 0.1
-     - ff_hot=0.0 highf_cold=0.0 lowf_hot=0.1 ss_cold=0.0 tt=0.0
+     - 0.0
+     - ff_hot=0.0 highf_cold=0.0 lowf_hot=0.0 ss_cold=0.0 tt=0.0
    * - main
      - 5
-     - 109.7
-     - 30.4
-     - ff_hot=20.2 highf_cold=30.4 lowf_hot=17.6 ss_cold=22.7 tt=18.7
+     - 102.6
+     - 28.7
+     - ff_hot=19.0 highf_cold=28.7 lowf_hot=16.2 ss_cold=21.4 tt=17.4
    * - match
      - 20
-     - 9.4
+     - 8.8
      - 0.5
-     - 20 samples at tt, 0.42 to 0.5 each
+     - 20 samples at tt, 0.40 to 0.5 each
    * - pnoise
      - 5
-     - 4.3
+     - 4.2
      - 1.0
-     - ff_hot=1.0 highf_cold=1.0 lowf_hot=0.8 ss_cold=0.8 tt=0.6
+     - ff_hot=0.9 highf_cold=1.0 lowf_hot=0.8 ss_cold=0.8 tt=0.6
    * - prescaler
      - 5
-     - 6.8
-     - 1.7
-     - ff_hot=1.7 highf_cold=1.4 lowf_hot=1.3 ss_cold=1.3 tt=1.2
+     - 5.9
+     - 1.5
+     - ff_hot=1.5 highf_cold=1.2 lowf_hot=1.1 ss_cold=1.1 tt=1.0
    * - startup
      - 5
-     - 5.2
+     - 5.3
      - 1.1
-     - ff_hot=1.1 highf_cold=1.1 lowf_hot=1.0 ss_cold=1.0 tt=1.0
+     - ff_hot=1.1 highf_cold=1.1 lowf_hot=1.0 ss_cold=1.0 tt=1.1
    * - tune
      - 5
-     - 59.3
-     - 17.7
-     - ff_hot=10.5 highf_cold=11.9 lowf_hot=9.1 ss_cold=17.7 tt=10.0
+     - 55.6
+     - 16.7
+     - ff_hot=10.1 highf_cold=11.2 lowf_hot=8.4 ss_cold=16.7 tt=9.3
    * - faults
      - 5
      - 5.5
@@ -143,21 +141,23 @@ and cells were those of the commit after it.
 Budget
 ------
 
-The CI run of 9fba5be took about 200 core-minutes of sign-off CPU (195.0 in the
-spec runs and 5.5 for the faults) and 33 minutes of wall time on 8 cores. The
-longest single run was the main bench at highf_cold, 30.4 minutes, inside the
-40 minutes for one run. The sum is still not inside the budget: it is over
-both the 150 core-minutes of this stage and the two-core ceiling of 190
-(``ci_two_core_budget`` in signoff/pending).
+The CI run of 67ccf10 took about 188 core-minutes of sign-off CPU (182.9 in the
+spec runs and 5.5 for the faults) and 31 minutes of wall time on 8 cores. The
+longest single run was the main bench at highf_cold, 28.7 minutes, inside the
+40 minutes for one run. The sum is inside the two-core ceiling of 190, by
+less than 2 core-minutes, and over the 150 of this stage
+(``ci_two_core_budget`` in signoff/pending). The CI run of 9fba5be, with the
+same cells and decks and the same table, took about 200 core-minutes (main
+109.7, tune 59.3); the difference is the load of the machine, so the ceiling
+is not met with any margin.
 
-The main bench fell from 136 to 110 core-minutes with the 2 ps step. Run five
+The main bench fell from 136 to 103 core-minutes with the 2 ps step. Run five
 at a time on an otherwise idle machine, the same main runs took 91.7 minutes
-and the five tune runs 50.4, against 109.7 and 59.3 with eight runs at once in
-CI; these runs were not made on a two-core machine, and the budget counts the
-CI run. The main bench is the whole circuit at a 2 ps step through the
-calibration's five trials of six reference cycles each and the reading after
-done; the next lever is the cost of each time point (the static OSDI devices)
-rather than the number of points.
+and the five tune runs 50.4; these runs were not made on a two-core machine,
+and the budget counts the CI run. The main bench is the whole circuit at a
+2 ps step through the calibration's five trials of six reference cycles each
+and the reading after done; the next lever is the cost of each time point
+(the static OSDI devices) rather than the number of points.
 
 Attempts on the budget:
 
@@ -198,9 +198,9 @@ Attempts on the budget:
   step, are held 2.5 ns in place of 2 ns. At ss_cold three bands ran a second
   time in place of seven, and at tt none in place of two; a band's first run
   is 11.5 ns in place of 10.5. Run five at a time outside CI the tune bench
-  took 50.4 minutes at five corners, and in the CI run of 9fba5be 59.3,
-  against 50.7 in that of bbc17ba, so this change buys better-settled
-  readings and no time.
+  took 50.4 minutes at five corners, and in the CI runs of 9fba5be and
+  67ccf10 59.3 and 55.6, against 50.7 in that of bbc17ba, so this change buys
+  better-settled readings and no time.
 
 A profile of 12 ns of the main bench at tt (perf, 499 Hz) puts 26 % of the time
 in the PSP model's evaluation, 20 % in libm (mostly pow, called by the compact

@@ -33,7 +33,9 @@ block is a hand-written transistor netlist.
 
 The table is the sign-off's own (`build/signoff/waltz_tank/spec/table.md`) from
 the CI run of `.ci/run` on a clean clone with an empty HOME on 2026-12-23
-(commit 9fba5be, about 200 core-minutes, 33 minutes on 8 cores). Every figure
+(commit 67ccf10, about 188 core-minutes, 31 minutes on 8 cores), which ended
+SIGNOFF OPEN; the run of 9fba5be, with the same cells and benches, gave the
+same table. Every figure
 comes from the schematic netlists with estimated wire loads; no block is drawn
 yet. The whole circuit calibrates at all five corners:
 
@@ -107,8 +109,8 @@ last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
 means that every miss is on the list in `signoff/pending`, which is printed at
 the end of every CI run.
 
-Run the typical calibration (the main bench at tt; in the CI run of 9fba5be it
-took 19 minutes of one core):
+Run the typical calibration (the main bench at tt; in the CI run of 67ccf10 it
+took 17 minutes of one core):
 
     make main
 
