@@ -29,10 +29,11 @@ save bp bn outp outn vtune vcore#branch
 * 1.2 V, held for 2, 2.5, 2.5 and 2 ns. The two 0.35 V steps get the longer holds:
 * with 2 ns each, at ss_cold the frequency at 0.75 and 1.1 V still moved 26 to
 * 50 MHz between the two halves of the reading in seven bands, which then ran a
-* second time; with 2.5 ns three bands did. Each point is read over the last 0.9 ns of its hold, in two halves,
-* and counts only if frequency and swing agree between them (settled). A band
-* with an unsettled point runs once more with every time 2.5 times as long; the
-* post step takes the last line of each point.
+* second time; with 2.5 ns three bands did. Each point is read over the last
+* 0.9 ns of its hold, in two halves, and counts only if frequency and swing
+* agree between them (settled). A band with an unsettled point runs once more
+* with every time 2.5 times as long; the post step takes the last line of each
+* point.
 foreach b 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   foreach stretch 1 2.5
     let hold_s = $stretch*2e-9

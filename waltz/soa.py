@@ -29,17 +29,17 @@ def lv_gate_rows(log) -> list[tuple[str, float]]:
 def soa_figures(log) -> dict[str, float]:
     # A band that runs twice prints its labels twice; its last run stands. The
     # npn lines carry no band, so those of a first run still count.
-    lv = list(dict(lv_gate_rows(log)).items())
+    gates = dict(lv_gate_rows(log))
     lines = Path(log).read_text(errors="replace").splitlines()
     for number, line in enumerate(lines, 1):
         if FAILED_LET.match(line):
             raise ValueError(f"{log}:{number}: {line.strip()}; the lv gate figures may come from another node")
     npn = sum(1 for line in lines if NPN_WARNING.match(line))
-    over = sum(1 for _, value in lv if value > LV_GATE_LIMIT_V)
+    over = sum(1 for value in gates.values() if value > LV_GATE_LIMIT_V)
     return {
         "soa_warnings": npn + over,
         "npn_soa_warnings": npn,
-        "lv_gate_max_v": max(value for _, value in lv),
+        "lv_gate_max_v": max(gates.values()),
     }
 
 
