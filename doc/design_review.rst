@@ -220,10 +220,10 @@ five corners, schematic) named in the README.
        minutes.
      - Fewer static OSDI devices, settled readings in one transient a band,
        KLU in the decks without .noise.
-     - doc/runtime.rst. The CI run of 67ccf10 took about 188 core-minutes,
-       28.7 for the longest run: inside 40 for one run and, by less than 2,
-       inside 190, over this stage's 150 (pending; the run of 9fba5be with
-       the same decks took about 200), with the main bench at 16.2 to 28.7
+     - doc/runtime.rst. The CI run of 1b1dd4e took about 195 core-minutes,
+       29.7 for the longest run: inside 40 for one run, over 190 and this
+       stage's 150 (pending; the runs of 9fba5be and 67ccf10 with the same
+       decks took about 200 and 188), with the main bench at 16.8 to 29.7
        minutes a corner at its 2 ps step.
    * - R3-11
      - moderate

@@ -79,7 +79,7 @@ Trapezoidal integration at 1 ps stays in every bench but main, which runs at
 Per bench
 ---------
 
-From the CI run of commit 67ccf10 on a clean clone with an empty HOME (8 cores,
+From the CI run of commit 1b1dd4e on a clean clone with an empty HOME (8 cores,
 up to eight runs at once), which ended SIGNOFF OPEN. The time of each run is
 from its deck being written to its log's last line, one thread on one core.
 
@@ -94,8 +94,8 @@ from its deck being written to its log's last line, one thread on one core.
    * - bias
      - 5
      - 0.2
-     - 0.0
-     - ff_hot=0.0 highf_cold=0.0 lowf_hot=0.0 ss_cold=0.0 tt=0.0
+     - 0.1
+     - ff_hot=0.0 highf_cold=0.0 lowf_hot=0.1 ss_cold=0.0 tt=0.0
    * - core
      - 5
      - 0.2
@@ -103,61 +103,61 @@ from its deck being written to its log's last line, one thread on one core.
      - ff_hot=0.0 highf_cold=0.0 lowf_hot=0.0 ss_cold=0.0 tt=0.0
    * - main
      - 5
-     - 102.6
-     - 28.7
-     - ff_hot=19.0 highf_cold=28.7 lowf_hot=16.2 ss_cold=21.4 tt=17.4
+     - 105.8
+     - 29.7
+     - ff_hot=19.4 highf_cold=29.7 lowf_hot=16.8 ss_cold=21.7 tt=18.2
    * - match
      - 20
-     - 8.8
-     - 0.5
-     - 20 samples at tt, 0.40 to 0.5 each
+     - 9.8
+     - 0.6
+     - 20 samples at tt, 0.42 to 0.6 each
    * - pnoise
      - 5
-     - 4.2
+     - 4.3
      - 1.0
-     - ff_hot=0.9 highf_cold=1.0 lowf_hot=0.8 ss_cold=0.8 tt=0.6
+     - ff_hot=1.0 highf_cold=1.0 lowf_hot=0.8 ss_cold=0.9 tt=0.6
    * - prescaler
      - 5
-     - 5.9
-     - 1.5
-     - ff_hot=1.5 highf_cold=1.2 lowf_hot=1.1 ss_cold=1.1 tt=1.0
+     - 6.5
+     - 1.6
+     - ff_hot=1.6 highf_cold=1.4 lowf_hot=1.3 ss_cold=1.2 tt=1.0
    * - startup
      - 5
-     - 5.3
-     - 1.1
-     - ff_hot=1.1 highf_cold=1.1 lowf_hot=1.0 ss_cold=1.0 tt=1.1
+     - 5.4
+     - 1.2
+     - ff_hot=1.1 highf_cold=1.2 lowf_hot=1.1 ss_cold=1.0 tt=1.0
    * - tune
      - 5
-     - 55.6
-     - 16.7
-     - ff_hot=10.1 highf_cold=11.2 lowf_hot=8.4 ss_cold=16.7 tt=9.3
+     - 57.4
+     - 17.3
+     - ff_hot=9.6 highf_cold=12.0 lowf_hot=9.5 ss_cold=17.3 tt=9.0
    * - faults
      - 5
-     - 5.5
-     - 1.5
+     - 5.8
+     - 1.6
      - prescaler hold row at five corners (freeze_swapped); the logic testbench fault adds seconds
 
 
 Budget
 ------
 
-The CI run of 67ccf10 took about 188 core-minutes of sign-off CPU (182.9 in the
-spec runs and 5.5 for the faults) and 31 minutes of wall time on 8 cores. The
-longest single run was the main bench at highf_cold, 28.7 minutes, inside the
-40 minutes for one run. The sum is inside the two-core ceiling of 190, by
-less than 2 core-minutes, and over the 150 of this stage
-(``ci_two_core_budget`` in signoff/pending). The CI run of 9fba5be, with the
-same cells and decks and the same table, took about 200 core-minutes (main
-109.7, tune 59.3); the difference is the load of the machine, so the ceiling
-is not met with any margin.
+The CI run of 1b1dd4e took about 195 core-minutes of sign-off CPU (189.6 in the
+spec runs and 5.8 for the faults) and 33 minutes of wall time on 8 cores. The
+longest single run was the main bench at highf_cold, 29.7 minutes, inside the
+40 minutes for one run. The sum is NOT inside the budget: it is over the
+two-core ceiling of 190 by about 5 core-minutes and over the 150 of this stage
+(``ci_two_core_budget`` in signoff/pending). Three CI runs of the same cells
+and decks (9fba5be, 67ccf10, 1b1dd4e) gave the same table and took about 200,
+188 and 195 core-minutes; the spread is the load of the machine, and the
+budget sits on the ceiling, not inside it.
 
-The main bench fell from 136 to 103 core-minutes with the 2 ps step. Run five
-at a time on an otherwise idle machine, the same main runs took 91.7 minutes
-and the five tune runs 50.4; these runs were not made on a two-core machine,
-and the budget counts the CI run. The main bench is the whole circuit at a
-2 ps step through the calibration's five trials of six reference cycles each
-and the reading after done; the next lever is the cost of each time point
-(the static OSDI devices) rather than the number of points.
+The main bench fell from 136 core-minutes to 103 to 110 in three CI runs with
+the 2 ps step. Run five at a time on an otherwise idle machine, the same main runs took
+91.7 minutes and the five tune runs 50.4; these runs were not made on a
+two-core machine, and the budget counts the CI run. The main bench is the
+whole circuit at a 2 ps step through the calibration's five trials of six
+reference cycles each and the reading after done; the next lever is the cost
+of each time point (the static OSDI devices) rather than the number of points.
 
 Attempts on the budget:
 
@@ -198,9 +198,9 @@ Attempts on the budget:
   step, are held 2.5 ns in place of 2 ns. At ss_cold three bands ran a second
   time in place of seven, and at tt none in place of two; a band's first run
   is 11.5 ns in place of 10.5. Run five at a time outside CI the tune bench
-  took 50.4 minutes at five corners, and in the CI runs of 9fba5be and
-  67ccf10 59.3 and 55.6, against 50.7 in that of bbc17ba, so this change buys
-  better-settled readings and no time.
+  took 50.4 minutes at five corners, and in the CI runs of 9fba5be, 67ccf10
+  and 1b1dd4e 59.3, 55.6 and 57.4, against 50.7 in that of bbc17ba, so this
+  change buys better-settled readings and no time.
 
 A profile of 12 ns of the main bench at tt (perf, 499 Hz) puts 26 % of the time
 in the PSP model's evaluation, 20 % in libm (mostly pow, called by the compact

@@ -9,7 +9,8 @@ replicas, and a 15-unit thermometer cap_cmim bank, which give 16 coarse bands.
 The tail current steps up with the band code, from 9.6 to 30.0 mA at tt (bias
 bench, schematic, in the CI run named under Results), so that
 the swing varies less across bands; there is no amplitude loop yet. An
-output buffer (a common-emitter stage and emitter followers) drives 50 ohm per side. A CML divide-by-64 ripple prescaler counts the VCO, and a
+output buffer (a common-emitter stage and emitter followers) drives 50 ohm
+per side. A CML divide-by-64 ripple prescaler counts the VCO, and a
 SystemVerilog FSM compares its counts with a 100 MHz reference at power-up, so
 the band it picks holds the target with the tuning voltage mid-window. Every
 block is a hand-written transistor netlist.
@@ -32,10 +33,10 @@ block is a hand-written transistor netlist.
 ## Results
 
 The table is the sign-off's own (`build/signoff/waltz_tank/spec/table.md`) from
-the CI run of `.ci/run` on a clean clone with an empty HOME on 2026-12-23
-(commit 67ccf10, about 188 core-minutes, 31 minutes on 8 cores), which ended
-SIGNOFF OPEN; the run of 9fba5be, with the same cells and benches, gave the
-same table. Every figure
+the CI run of `.ci/run` on a clean clone with an empty HOME on 2026-12-24
+(commit 1b1dd4e, about 195 core-minutes, 33 minutes on 8 cores), which ended
+SIGNOFF OPEN; the runs of 9fba5be and 67ccf10, with the same cells and
+benches, gave the same table. Every figure
 comes from the schematic netlists with estimated wire loads; no block is drawn
 yet. The whole circuit calibrates at all five corners:
 
@@ -93,8 +94,8 @@ Rows that are missed, and parts that are not built yet (the drawn core,
 varactor and bank, the Verilog-A model, the logic flow), stand in
 `signoff/pending` with their figures and reasons. The design failures met so
 far and their fixes are in `doc/design_failures.rst`, the review of the plan in
-`doc/design_review.rst`, and the per-band table at the five corners in
-`doc/band_table.rst`.
+`doc/design_review.rst`, and the per-band table at the five corners (the tune
+runs of the CI run of 9fba5be) in `doc/band_table.rst`.
 
 Phase noise is a Leeson estimate (tank Q from an AC run with the core off,
 noise factor from .noise, signal power from a transient), not a periodic noise
@@ -109,8 +110,8 @@ last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
 means that every miss is on the list in `signoff/pending`, which is printed at
 the end of every CI run.
 
-Run the typical calibration (the main bench at tt; in the CI run of 67ccf10 it
-took 17 minutes of one core):
+Run the typical calibration (the main bench at tt; in the CI run of 1b1dd4e it
+took 18 minutes of one core):
 
     make main
 
