@@ -3,7 +3,7 @@
 * the sections come from the varactor cell file, which holds no cell of that name
 .include "$ROOT/cells/varactor.spice"
 
-xbias vdd 0 vgh vgl var_bias
+xbias vdd 0 vgh vgl vpark var_bias
 xhigh bp bn tune vgh 0 varactor_section wv=15.5u nf=15 side=11.3u
 xlow bp bn tune vgl 0 varactor_section wv=15.5u nf=15 side=11.3u
 

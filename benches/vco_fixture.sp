@@ -105,7 +105,8 @@ xcoil bp bn vbias coil_tank lhalf=38p
 xcore vcore bp bn emp emn 0 vco_core
 xemit emp emn tail coil_emit
 xtail vcc en tail vbias park0 park1 park2 park3 parkb0 parkb1 parkb2 parkb3 0 vco_tail
-xvar emp emn vtune park0 park1 park2 park3 parkb0 parkb1 parkb2 parkb3 vcc vddd 0 varactor
+xvarbias vcc 0 vgh vgl vpark var_bias
+xvar emp emn vtune vgh vgl vpark park0 park1 park2 park3 parkb0 parkb1 parkb2 parkb3 vddd 0 varactor
 xbank emp emn on0 on1 on2 on3 on4 on5 on6 on7 on8 on9 on10 on11 on12 on13 on14
 + off0 off1 off2 off3 off4 off5 off6 off7 off8 off9 off10 off11 off12 off13 off14 0 cap_bank
 

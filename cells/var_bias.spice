@@ -1,6 +1,6 @@
 * Varactor gate bias: Vth replicas on a supply-independent sub-bandgap level
 
-.subckt var_bias vcc gnd vgh vgl
+.subckt var_bias vcc gnd vgh vgl vpark
 
 * PTAT current from a peaking source, about 7.4 uA at 27 C
 * Run the input pair where its drop across the peak resistor is one Vt
@@ -38,5 +38,10 @@ xmrepll vgl vgl source gnd sg13_lv_nmos w=1u l=0.25u ng=1 as=0.29p ad=0.29p ps=2
 * noise filter, 2 pF a side
 xcgh vgh gnd cap_cmim w=36.5u l=36.5u
 xcgl vgl gnd cap_cmim w=36.5u l=36.5u
+
+* park level of the trim sections, vcc/2
+xrt vcc vpark gnd rppd w=1u l=4u b=0
+xrb vpark gnd gnd rppd w=1u l=4u b=0
+xcpark vpark gnd cap_cmim w=20u l=20u
 
 .ends var_bias

@@ -31,15 +31,7 @@ xpp tune parkb vpark vddd sg13_lv_pmos w=8u l=0.13u as=2.32p ad=2.32p ps=16.58u 
 
 * A unit is one section on vgh and one on vgl, of wv=62u, nf=60, side=8.25u; the
 * park levels were chosen so that every band's span stays within 11 % of 0.85 GHz.
-.subckt varactor ep en vtune park0 park1 park2 park3 parkb0 parkb1 parkb2 parkb3 vcc vddd gnd
-
-* gate bias, tracking the varactor's Vth
-xbias vcc gnd vgh vgl var_bias
-
-* park level, vcc/2
-xrt vcc vpark gnd rppd w=1u l=4u b=0
-xrb vpark gnd gnd rppd w=1u l=4u b=0
-xcpark vpark gnd cap_cmim w=20u l=20u
+.subckt varactor ep en vtune vgh vgl vpark park0 park1 park2 park3 parkb0 parkb1 parkb2 parkb3 vddd gnd
 
 * main, 2.0 units, always on vtune: the span of bands 0 to 3
 xmainh ep en vtune vgh gnd varactor_section wv=124u nf=120 side=11.7u
