@@ -143,6 +143,44 @@ foreach b 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     end
   end
 end
+
+* Band 15 at 1.1 V again, started from its own operating point and read at the
+* same time as the stepped point of the first schedule. Every bias node behind
+* the varactor then starts where it settles, so the two readings differ by what
+* the steps left unsettled.
+alterparam band=15
+alterparam vt=1.1
+alterparam vt1=1.1
+alterparam vt2=1.1
+alterparam vt3=1.1
+alterparam vt4=1.1
+alterparam tstep=2.5n
+alterparam hold=2n
+alterparam hold_mid=2.5n
+reset
+option method=trap reltol=1e-3 klu
+tran 1p 9.5n 0 1p
+rusage time
+let vd = v(bp)-v(bn)
+let ta1 = -1
+let ta8 = -1
+let tb1 = -1
+let tb8 = -1
+meas tran ta1 when vd=0 rise=1 from=8.6n
+meas tran ta8 when vd=0 rise=8 from=8.6n
+meas tran tb1 when vd=0 rise=1 from=9.05n
+meas tran tb8 when vd=0 rise=8 from=9.05n
+if (ta1 gt 0) and (ta8 gt ta1) and (tb1 gt 0) and (tb8 gt tb1)
+  let fa = 7/(ta8-ta1)
+  let fosc = 7/(tb8-tb1)
+  if abs(fa-fosc) lt 25e6
+    echo "tune_static 15 1.1 $&fosc"
+  else
+    echo "tune_static_unsettled 15 1.1 $&fa $&fosc"
+  end
+else
+  echo "tune_static_unsettled 15 1.1 -1 -1"
+end
 .endc
 
 .end

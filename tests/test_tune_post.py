@@ -8,7 +8,8 @@ VTUNES = (0.3, 0.4, 0.75, 1.1, 1.2)
 OFFSETS = (-0.4, -0.311, 0.0, 0.311, 0.4)
 
 
-def write_log(path, skip=None, swing=0.4, weak=None, offsets=OFFSETS, rerun=None, extra=()):
+def write_log(path, skip=None, swing=0.4, weak=None, offsets=OFFSETS, rerun=None, extra=(),
+              static=("tune_static 15 1.1 2.3311e10",)):
     lines = ["Doing analysis at TEMP = 27"]
     for band in range(16):
         centre = 29.0 - 0.4 * band
@@ -21,6 +22,7 @@ def write_log(path, skip=None, swing=0.4, weak=None, offsets=OFFSETS, rerun=None
             tank = 2.0 - 0.05 * band
             lines.append(f"tune_point {band} {vtune} {(centre + offset) * 1e9:.6e} {outp} {swing} -0.02 {tank}")
         lines.append(f"lv_gate_v varactor_band{band} 1.5")
+    lines.extend(static)
     lines.extend(extra)
     path.write_text("\n".join(lines) + "\n")
     return path
@@ -45,6 +47,25 @@ def test_known_table(tmp_path):
     assert figures["cv_centre_min_v"] == pytest.approx(0.75)
     assert figures["cv_centre_max_v"] == pytest.approx(0.75)
     assert figures["soa_warnings"] == 0
+    # band 15 at 1.1 V reads 23.311 GHz stepped and static
+    assert figures["static_step_error_mhz"] == pytest.approx(0.0)
+
+
+def test_static_error_either_sign(tmp_path):
+    for static_ghz in (23.286, 23.336):
+        log = write_log(tmp_path / "run.log", static=(f"tune_static 15 1.1 {static_ghz}e9",))
+        assert tune_figures(log)["static_step_error_mhz"] == pytest.approx(25.0)
+
+
+def test_static_point_missing_or_unsettled_fails(tmp_path):
+    with pytest.raises(ValueError, match="no tune_static"):
+        tune_figures(write_log(tmp_path / "run.log", static=()))
+    log = write_log(tmp_path / "run.log", static=("tune_static_unsettled 15 1.1 2.33e10 2.36e10",))
+    with pytest.raises(ValueError, match="no settled static reading"):
+        tune_figures(log)
+    log = write_log(tmp_path / "run.log", static=("tune_static 14 1.1 2.33e10",))
+    with pytest.raises(ValueError, match="no settled static reading"):
+        tune_figures(log)
 
 
 def test_centre_of_a_lopsided_curve(tmp_path):

@@ -11,6 +11,10 @@ LOAD_OHM = 50.0
 # columns after the tag: a settled point, one that never settled, one whose measures failed
 POINT_TAGS = {"tune_point": 7, "tune_unsettled": 6, "tune_missing": 2}
 
+# the same point run from its own operating point, against its stepped reading
+STATIC_POINT = (15, 1.1)
+STATIC_TAGS = {"tune_static": 3, "tune_static_unsettled": 4}
+
 
 def tune_points(log) -> dict[tuple[int, float], tuple[float, ...]]:
     """{(band, vtune): (frequency, outp swing, outn swing, core current, tank pp)} of every point.
@@ -27,6 +31,14 @@ def tune_points(log) -> dict[tuple[int, float], tuple[float, ...]]:
         raise ValueError(f"{log}: no tune point for band, vtune {missing[:4]}")
     return {key: (fosc, outp_pp, outn_pp, -icore, tank_pp)
             for key, (_, (fosc, outp_pp, outn_pp, icore, tank_pp)) in last.items()}
+
+
+def static_error_mhz(log, points) -> float:
+    """Distance of the stepped reading of STATIC_POINT from the same point run from its own operating point."""
+    tag, values = read_tagged(log, STATIC_TAGS)[-1]
+    if tag != "tune_static" or (int(values[0]), round(values[1], 3)) != STATIC_POINT:
+        raise ValueError(f"{log}: no settled static reading of band, vtune {STATIC_POINT}")
+    return abs(points[STATIC_POINT][0] - values[2]) / 1e6
 
 
 def curve_centre(row) -> float:
@@ -78,6 +90,7 @@ def tune_figures(log) -> dict[str, float]:
         "tank_swing_max_v": max(point[4] for point in points.values()) / 4,
         "cv_centre_min_v": min(centres),
         "cv_centre_max_v": max(centres),
+        "static_step_error_mhz": static_error_mhz(log, points),
         **soa_figures(log),
     }
 
