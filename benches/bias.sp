@@ -1,20 +1,22 @@
 * bias: DC network of the VCO (tank coil, core, emitter coils, tail, output buffer
 * into 50 ohm), without varactor, bank and prescaler. Operating point, core off,
-* tail current noise, enable edge, supply start-up of the tail's loop, and the
-* buffer's output with bp/bn driven at 26 GHz.
+* tail current noise, enable edge, supply start-up of the tail's loop, the
+* buffer's output with bp/bn driven at 26 GHz, and a 1 us ramp of every rail.
 
-.param enable=1 ten=0.3n supramp=0 parked=0
+.param enable=1 ten=0.3n supramp=0 parked=0 ramp=0 trise=1u
 .param rdrv=1e9 adrv=0 vbx=1.3
 .csparam ten_s={ten}
 
-* supplies: the core, the tail (vcc) and the buffer each have their own source;
-* supramp=1 ramps vcc from 0 for the start-up check
-vcore vcore 0 {vdd}
-vcc vcc 0 pwl(0 {vdd*(1-supramp)} 1n {vdd})
-vbuf vbuf 0 {vdd}
+* supplies: the core, the tail (vcc) and the buffer each have their own source.
+* supramp=1 ramps vcc alone from 0 in 1 ns for the start-up check, and ramp=1
+* ramps every rail and logic level from 0 in trise
+vcore vcore 0 pwl(0 {vdd*(1-ramp)} {trise} {vdd})
+vcc vcc 0 pwl(0 {vdd*(1-supramp)*(1-ramp)} {1n + ramp*(trise-1n)} {vdd})
+vbuf vbuf 0 pwl(0 {vdd*(1-ramp)} {trise} {vdd})
 
-* enable through its 200 ohm source, as in vco_fixture.sp
-ven ensrc 0 pwl(0 {vddd*enable} {ten} {vddd*enable} {ten+50p} {vddd}) ac 1
+* enable through its 200 ohm source, as in vco_fixture.sp. With ramp=1 its
+* level follows vddd up from 0, starting 0.35 ns late at the end of the edge
+ven ensrc 0 pwl(0 {vddd*enable*(1-ramp)} {ten} {vddd*enable*(1-ramp)} {ten+50p} {vddd*(1-ramp)} {ten+50p+trise} {vddd}) ac 1
 ren ensrc en 200
 
 xcoil bp bn vbias coil_tank lhalf=41.5p
@@ -24,14 +26,14 @@ xemit emp emn tailc coil_emit
 vsense tailc tail 0
 hsense ns 0 vsense 1
 * park bits as the logic sets them: none parked is band 15, the largest current
-vp0 park0 0 {vddd*(parked>0)}
-vp1 park1 0 {vddd*(parked>1)}
-vp2 park2 0 {vddd*(parked>2)}
-vp3 park3 0 {vddd*(parked>3)}
-vq0 parkb0 0 {vddd*(parked<=0)}
-vq1 parkb1 0 {vddd*(parked<=1)}
-vq2 parkb2 0 {vddd*(parked<=2)}
-vq3 parkb3 0 {vddd*(parked<=3)}
+vp0 park0 0 pwl(0 {vddd*(parked>0)*(1-ramp)} {trise} {vddd*(parked>0)})
+vp1 park1 0 pwl(0 {vddd*(parked>1)*(1-ramp)} {trise} {vddd*(parked>1)})
+vp2 park2 0 pwl(0 {vddd*(parked>2)*(1-ramp)} {trise} {vddd*(parked>2)})
+vp3 park3 0 pwl(0 {vddd*(parked>3)*(1-ramp)} {trise} {vddd*(parked>3)})
+vq0 parkb0 0 pwl(0 {vddd*(parked<=0)*(1-ramp)} {trise} {vddd*(parked<=0)})
+vq1 parkb1 0 pwl(0 {vddd*(parked<=1)*(1-ramp)} {trise} {vddd*(parked<=1)})
+vq2 parkb2 0 pwl(0 {vddd*(parked<=2)*(1-ramp)} {trise} {vddd*(parked<=2)})
+vq3 parkb3 0 pwl(0 {vddd*(parked<=3)*(1-ramp)} {trise} {vddd*(parked<=3)})
 xtail vcc en tail vbias park0 park1 park2 park3 parkb0 parkb1 parkb2 parkb3 0 vco_tail
 
 xbuffer vbuf bp bn outp outn 0 out_buffer
@@ -80,6 +82,7 @@ let g1_op = v(xtail.g1)
 set g1_op = "$&g1_op"
 let itail_op = i(vsense)
 set itail_op = "$&itail_op"
+set core_op = "$&core_current_ma"
 
 * ---- tail current noise; flicker corner as in waltz/pnoise_post.py: white
 * floor = median density over 100 MHz to 1 GHz, corner = first frequency where
@@ -188,8 +191,9 @@ end
 
 * ---- start-up of the tail's self-biased loop: vcc ramps from 0 in 1 ns, the
 * deck's initial point is the loop's zero-current state. The loop's diode node
-* g1 must reach its operating point; the filtered gate g3 (and so the tail
-* current) follows with the filter's 0.25 us time constant
+* g1 must reach its operating point. The filtered gate g3 starts at vcc and
+* settles over about 1.5 us, and until then rf feeds g1 some 35 uA, so g1
+* reads about 65 mV high at 40 ns
 alterparam enable=1
 alterparam supramp=1
 reset
@@ -247,6 +251,65 @@ let core_current_band0_ma = -i(vcore)*1e3
 if core_current_band0_ma gt 0
   echo "core_current_band0_ma = $&core_current_band0_ma"
 end
+
+* ---- every rail from 0 V in 1 us, band 15. The filter holds the tail's pmos
+* off through the ramp, and the tail reaches its operating point from below
+* about 2 us later, so the run goes on to 3 us and the settled current is read
+* at its end. The bench has no kick and its core does not oscillate, so the
+* core current is read without averaging.
+* ngspice checks the npn13G2 against the card in this run only, so every
+* warning in the log comes from the ramp.
+alterparam parked=0
+alterparam ramp=1
+option warn=1 maxwarns=100
+reset
+tran 1n 3u 0 2n
+option warn=0
+let icore = -i(vcore)*1e3
+let ipeak = -1
+let isettled = -1
+let g1end = -1
+meas tran ipeak max icore from=0 to=3u
+meas tran isettled avg icore from=2.98u to=3u
+meas tran g1end avg v(xtail.g1) from=2.98u to=3u
+if isettled gt 0
+  let ramp_core_peak_ma = ipeak
+  let ramp_settled_ma = isettled
+  let ramp_peak_ratio = ipeak/isettled
+  let ramp_settled_error_pct = (isettled/$core_op - 1)*100
+  let ramp_loop_error_mv = (g1end - $g1_op)*1e3
+  echo "ramp_peak_ratio = $&ramp_peak_ratio"
+  echo "ramp_core_peak_ma = $&ramp_core_peak_ma"
+  echo "ramp_settled_ma = $&ramp_settled_ma"
+  echo "ramp_settled_error_pct = $&ramp_settled_error_pct"
+  echo "ramp_loop_error_mv = $&ramp_loop_error_mv"
+else
+  echo "bias: the ramp run did not measure"
+end
+
+* lv gates of the tail in the ramp; the post step counts these and ngspice's
+* npn warnings
+set lv_labels = ( xmp1.gs xmp2.gs xmp2.gd xmp3.gs xmp3.gd xmip.gs xmip.gd xmin.gs xmin.gd xmen.gs xmen.gd )
+set lv_gates = ( xtail.g1 xtail.g1 xtail.g1 xtail.g3 xtail.g3 en en en en xtail.enb xtail.enb )
+set lv_terms = ( v(vcc) v(vcc) v(xtail.x) v(vcc) v(xtail.b) v(vcc) v(xtail.enb) 0 v(xtail.enb) 0 v(xtail.b) )
+foreach s 0 1 2 3
+  set lv_labels = ( $lv_labels xps{$s}.gs xps{$s}.gd xps{$s}.gb )
+  set lv_gates = ( $lv_gates park{$s} park{$s} park{$s} )
+  set lv_terms = ( $lv_terms v(xtail.s{$s}) v(xtail.b) v(vcc) )
+end
+let ramp_lv_gate_max_v = 0
+let k = 0
+foreach label $lv_labels
+  let k = k + 1
+  set gate = $lv_gates[$&k]
+  set term = $lv_terms[$&k]
+  let lv_peak = vecmax(abs(v($gate) - $term))
+  echo "lv_gate_v tail.$label $&lv_peak"
+  if lv_peak gt ramp_lv_gate_max_v
+    let ramp_lv_gate_max_v = lv_peak
+  end
+end
+echo "ramp_lv_gate_max_v = $&ramp_lv_gate_max_v"
 .endc
 
 .end

@@ -14,16 +14,25 @@ xq1 x x gnd gnd npn13G2 Nx=1
 xq2 g1 x e2 gnd npn13G2 Nx=8
 xr1 e2 gnd gnd rppd w=1u l=8u b=0 m=10
 
-* start-up: qs conducts into g1 only while x sits below the Vbe of qd
-xrs vcc sd gnd rppd w=1u l=8u b=0
+* start-up: qs matches qd and pulls the rs current out of g1 (about 16 uA at
+* vcc = 1.1 V, 63 uA in rs once running) until the loop runs. qo, a copy of q1,
+* then saturates and holds sd near 20 mV. The emitter of qs must not go to x,
+* because q1 takes that current and the loop then starts from a few pA. qo is
+* an npn rather than an nmos because a 1 ns ramp couples x up by about 0.6 V
+* with no current in the loop.
+xrs vcc sd gnd rppd w=1u l=8u b=9
 xqd sd sd gnd gnd npn13G2 Nx=8
-xqs g1 sd x gnd npn13G2 Nx=1
+xqs g1 sd gnd gnd npn13G2 Nx=8
+xqo sd x gnd gnd npn13G2 Nx=1
 
-* gate filter and the output device, four loop units, about 1 mA; cf sits on
-* ground so that g3 starts low and turns the pmos on as vcc comes up
+* gate filter and the output device, four loop units, about 1 mA. cf returns
+* to vcc, so g3 rides up with the supply and the pmos stays off through a
+* ramp. The tail then rises from below with the filter (about 0.3 us). With
+* cf on ground, g3 started low and the core ran 21 % over its current at
+* highf_cold on a 1 us ramp of every rail.
 xrf g1 g3 gnd rppd w=1u l=8u b=9
-xcf1 g3 gnd cap_cmim w=60u l=60u
-xcf2 g3 gnd cap_cmim w=60u l=60u
+xcf1 g3 vcc cap_cmim w=60u l=60u
+xcf2 g3 vcc cap_cmim w=60u l=60u
 xmp3 b g3 vcc vcc sg13_lv_pmos w=160u l=2u ng=32 as=46.4p ad=46.4p ps=339u pd=339u
 
 * Vbe multiplier at the tail base: v(b) = Vbe(qm) * (1 + 1/6)

@@ -72,6 +72,17 @@ trims' park gates are about 500 ohm.
 Tail, buffer and prescaler
 --------------------------
 
+**Tail overshoot on a supply ramp (R4-2).** The tail's gate filter sat on
+ground, so on a ramp of every rail g3 started low, the loop's output pmos
+started fully on, and the core ran up to 1.21 times its settled current at
+highf_cold on a 1 us ramp (1.27 on 100 ns; bias bench). The filter returns to
+vcc, so the pmos stays off through the ramp and the tail rises from below.
+That removed what had really started the loop (rf pulling g1 into the
+grounded filter), because the old start-up device fed x, where q1 took its
+current. The start-up device now pulls from g1 to ground, matched to its
+diode, and a copy of q1 turns it off once the loop runs. The ramp reads
+1.0000 to 1.0001 at every corner.
+
 **Output buffer in saturation.** The buffer gave -7 dBm at band 15 because
 its base was fed through 24 kohm and the base current left the sinks 0.13 V.
 A 6 kohm feed fixed the bias. The buffer later gained a common-emitter stage
