@@ -9,6 +9,7 @@ CORNERS := tt ss_cold ff_hot lowf_hot highf_cold
 all: build
 
 include rtl/rtl.mk
+include layout/layout.mk
 
 # Python packages that the measurement code and its tests import
 setup: build/.setup
@@ -16,7 +17,7 @@ build/.setup:
 	python3 -m pip install -q numpy pytest
 	mkdir -p build && touch $@
 
-build: setup cosim
+build: setup cosim layout pex
 
 test: build
 	python3 -m pytest -q

@@ -13,17 +13,17 @@
 .control
 set num_threads=1
 save bp bn outp outn vtune vcore#branch
-+ xvar.xmainh.gp xvar.xmainh.gn xvar.xmainl.gp xvar.xmainl.gn
-+ xvar.xtrim0h.gp xvar.xtrim0h.gn xvar.xtrim0l.gp xvar.xtrim0l.gn
-+ xvar.xtrim1h.gp xvar.xtrim1h.gn xvar.xtrim1l.gp xvar.xtrim1l.gn
-+ xvar.xtrim2h.gp xvar.xtrim2h.gn xvar.xtrim2l.gp xvar.xtrim2l.gn
-+ xvar.xtrim3h.gp xvar.xtrim3h.gn xvar.xtrim3l.gp xvar.xtrim3l.gn
++ xvar.xmainh_gp xvar.xmainh_gn xvar.xmainl_gp xvar.xmainl_gn
++ xvar.xtrim0h_gp xvar.xtrim0h_gn xvar.xtrim0l_gp xvar.xtrim0l_gn
++ xvar.xtrim1h_gp xvar.xtrim1h_gn xvar.xtrim1l_gp xvar.xtrim1l_gn
++ xvar.xtrim2h_gp xvar.xtrim2h_gn xvar.xtrim2l_gp xvar.xtrim2l_gn
++ xvar.xtrim3h_gp xvar.xtrim3h_gn xvar.xtrim3l_gp xvar.xtrim3l_gn
 + xvar.tune0 xvar.tune1 xvar.tune2 xvar.tune3
 + on0 on1 on2 on3 on4 on5 on6 on7 on8 on9 on10 on11 on12 on13 on14
-+ xbank.xu0.a xbank.xu1.a xbank.xu2.a xbank.xu3.a xbank.xu4.a xbank.xu5.a xbank.xu6.a xbank.xu7.a
-+ xbank.xu8.a xbank.xu9.a xbank.xu10.a xbank.xu11.a xbank.xu12.a xbank.xu13.a xbank.xu14.a
-+ xbank.xu0.b xbank.xu1.b xbank.xu2.b xbank.xu3.b xbank.xu4.b xbank.xu5.b xbank.xu6.b xbank.xu7.b
-+ xbank.xu8.b xbank.xu9.b xbank.xu10.b xbank.xu11.b xbank.xu12.b xbank.xu13.b xbank.xu14.b
++ xbank.xu0_a xbank.xu1_a xbank.xu2_a xbank.xu3_a xbank.xu4_a xbank.xu5_a xbank.xu6_a xbank.xu7_a
++ xbank.xu8_a xbank.xu9_a xbank.xu10_a xbank.xu11_a xbank.xu12_a xbank.xu13_a xbank.xu14_a
++ xbank.xu0_b xbank.xu1_b xbank.xu2_b xbank.xu3_b xbank.xu4_b xbank.xu5_b xbank.xu6_b xbank.xu7_b
++ xbank.xu8_b xbank.xu9_b xbank.xu10_b xbank.xu11_b xbank.xu12_b xbank.xu13_b xbank.xu14_b
 
 * One run a band: start-up at 0.3 V for 2.5 ns, then steps to 0.4, 0.75, 1.1 and
 * 1.2 V, held for 2, 2.5, 2.5 and 2 ns. The two 0.35 V steps get the longer holds:
@@ -103,10 +103,10 @@ foreach b 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
         set tune = $tunes[$&index]
         foreach side h l
           foreach pin gp gn
-            let d = abs(v(xvar.x{$group}{$side}.$pin))
+            let d = abs(v(xvar.x{$group}{$side}_$pin))
             meas tran m max d from=$&a0 to=$&t_end
             let var_max = var_max + (m - var_max)*(m gt var_max)
-            let d = abs(v(xvar.x{$group}{$side}.$pin)-v($tune))
+            let d = abs(v(xvar.x{$group}{$side}_$pin)-v($tune))
             meas tran m max d from=$&a0 to=$&t_end
             let var_max = var_max + (m - var_max)*(m gt var_max)
           end
@@ -114,7 +114,7 @@ foreach b 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
       end
       foreach unit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14
         foreach pin a b
-          let d = abs(v(on$unit)-v(xbank.xu{$unit}.$pin))
+          let d = abs(v(on$unit)-v(xbank.xu{$unit}_$pin))
           meas tran m max d from=$&a0 to=$&t_end
           let bank_max = bank_max + (m - bank_max)*(m gt bank_max)
         end

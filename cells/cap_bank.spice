@@ -5,11 +5,13 @@
 * (off), so the nodes sit at 0 V when on and at vddd/2 when off. Half of vddd
 * still reverse-biases the junctions through the swing, and keeps the off switch
 * inside the lv oxide limit with its gate at 0 V and 0.4 V of swing on its nodes.
-.subckt bank_unit ep en on off gnd side=6u wsw=29u nf=12
+.subckt bank_unit ep en on off gnd side=6u wsw=29u nf=13
 xcp ep a cap_cmim w={side} l={side}
 xcn en b cap_cmim w={side} l={side}
 
-* switch: 0.53 um per fF of MIM, on/off ratio near 4, Q near 10 at 26 GHz
+* switch: 0.53 um per fF of MIM, on/off ratio near 4, Q near 10 at 26 GHz. An
+* odd finger count gives a and b one end diffusion each, so both sides of the
+* tank see the same junction; with an even count b had 5 to 10 % more.
 xsw a on b gnd sg13_lv_nmos w={wsw} l=0.13u ng={nf} as={wsw*0.29u} ad={wsw*0.29u} ps={2*wsw+2*nf*0.29u} pd={2*wsw+2*nf*0.29u}
 
 xra a off gnd rppd w=0.5u l=20u b=0
@@ -31,24 +33,20 @@ xrbg b gnd gnd rppd w=0.5u l=20u b=0
 * more for the larger segments; those units are cut to 43 to 59 % of the
 * grading. Unit 14 is cut to 85 %, because band 15 holds its lower half against
 * that step too.
-xu0 ep en bank_on0 bank_off0 gnd bank_unit side=6.25u wsw=31.3u nf=14
-xu1 ep en bank_on1 bank_off1 gnd bank_unit side=6.44u wsw=33.2u nf=14
-xu2 ep en bank_on2 bank_off2 gnd bank_unit side=6.73u wsw=36.2u nf=16
-xu3 ep en bank_on3 bank_off3 gnd bank_unit side=5.47u wsw=23.8u nf=10
-xu4 ep en bank_on4 bank_off4 gnd bank_unit side=7.17u wsw=41.0u nf=18
-xu5 ep en bank_on5 bank_off5 gnd bank_unit side=7.41u wsw=43.8u nf=18
-xu6 ep en bank_on6 bank_off6 gnd bank_unit side=7.65u wsw=46.8u nf=20
-xu7 ep en bank_on7 bank_off7 gnd bank_unit side=6.30u wsw=31.7u nf=14
-xu8 ep en bank_on8 bank_off8 gnd bank_unit side=8.32u wsw=55.5u nf=22
-xu9 ep en bank_on9 bank_off9 gnd bank_unit side=8.63u wsw=59.5u nf=24
-xu10 ep en bank_on10 bank_off10 gnd bank_unit side=6.45u wsw=33.2u nf=14
-xu11 ep en bank_on11 bank_off11 gnd bank_unit side=9.43u wsw=71.2u nf=28
-xu12 ep en bank_on12 bank_off12 gnd bank_unit side=9.85u wsw=77.5u nf=32
-xu13 ep en bank_on13 bank_off13 gnd bank_unit side=6.87u wsw=37.8u nf=16
-xu14 ep en bank_on14 bank_off14 gnd bank_unit side=10.10u wsw=81.8u nf=34
-
-* estimated wire loads along the bank
-xwep ep gnd cparasitic c=12f
-xwen en gnd cparasitic c=12f
+xu0 ep en bank_on0 bank_off0 gnd bank_unit side=6.25u wsw=31.3u nf=13
+xu1 ep en bank_on1 bank_off1 gnd bank_unit side=6.44u wsw=33.2u nf=13
+xu2 ep en bank_on2 bank_off2 gnd bank_unit side=6.73u wsw=36.2u nf=15
+xu3 ep en bank_on3 bank_off3 gnd bank_unit side=5.47u wsw=23.8u nf=9
+xu4 ep en bank_on4 bank_off4 gnd bank_unit side=7.17u wsw=41.0u nf=17
+xu5 ep en bank_on5 bank_off5 gnd bank_unit side=7.41u wsw=43.8u nf=17
+xu6 ep en bank_on6 bank_off6 gnd bank_unit side=7.65u wsw=46.8u nf=19
+xu7 ep en bank_on7 bank_off7 gnd bank_unit side=6.30u wsw=31.7u nf=13
+xu8 ep en bank_on8 bank_off8 gnd bank_unit side=8.32u wsw=55.5u nf=21
+xu9 ep en bank_on9 bank_off9 gnd bank_unit side=8.63u wsw=59.5u nf=23
+xu10 ep en bank_on10 bank_off10 gnd bank_unit side=6.45u wsw=33.2u nf=13
+xu11 ep en bank_on11 bank_off11 gnd bank_unit side=9.43u wsw=71.2u nf=27
+xu12 ep en bank_on12 bank_off12 gnd bank_unit side=9.85u wsw=77.5u nf=31
+xu13 ep en bank_on13 bank_off13 gnd bank_unit side=6.87u wsw=37.8u nf=15
+xu14 ep en bank_on14 bank_off14 gnd bank_unit side=10.10u wsw=81.8u nf=33
 
 .ends cap_bank

@@ -51,8 +51,4 @@ xpark1 tune1 vtune vpark park1 parkb1 vddd gnd varactor_park
 xpark2 tune2 vtune vpark park2 parkb2 vddd gnd varactor_park
 xpark3 tune3 vtune vpark park3 parkb3 vddd gnd varactor_park
 
-* estimated wire loads
-xwep ep gnd cparasitic c=6f
-xwen en gnd cparasitic c=6f
-
 .ends varactor

@@ -20,11 +20,4 @@ xct1b bp ep cap_cmim w=31.6u l=31.6u
 xct2a bn en cap_cmim w=31.6u l=31.6u
 xct2b bn en cap_cmim w=31.6u l=31.6u
 
-
-* estimated wire loads
-xwbp bp gnd cparasitic c=6f
-xwbn bn gnd cparasitic c=6f
-xwep ep gnd cparasitic c=10f
-xwen en gnd cparasitic c=10f
-
 .ends vco_core
