@@ -61,13 +61,29 @@ while the tune bench holds a point 2 to 2.5 ns. Every vtune step coupled
 through the channel onto the gates and the bias node, so band 15 at tt read
 vgh 1.577 V at the end of the 1.2 V hold against 1.314 V from its own
 operating point, and a mean KVCO of 0.98 against 1.29 GHz/V. Every tuning
-figure before this repair came partly from the bench's own steps.
+figure before this repair came partly from the bench's own steps. Each level
+now comes from the source of a large pmos follower, which takes the coupled
+charge, and a slow loop around the same Vth replica on the same level sets the
+follower's gate, so the DC level keeps its tracking and has no vcc term. A
+0.35 V step through 1 kohm settles within 2 mV in 0.54 to 0.65 ns (varbias
+bench), and band 15 at 1.1 V read after the steps and from its own operating
+point agree within 4 MHz at every corner (VCO fixture, schematic). The old
+mirror's pmos also ran out of headroom at ss_cold (vgh moved 0.23 V/V with
+vcc); the new pull-ups and a low-density replica feed read at most 0.02 V/V.
 
 **Tuning node too slow for the settle test.** The first settle test rejected
 most points, since a 1 kohm source charged the varactor channel and a 3 kohm
 gate feed relaxed the gates. The fixture drives vtune from 100 ohm (the loop
 filter's shunt capacitor sits at this pin), the gate feed is 1 kohm, and the
 trims' park gates are about 500 ohm.
+
+**Bank switches unbalanced by their end diffusion.** The first extracted bank
+gave the en side 2.2 to 2.4 % more capacitance to ground than the ep side
+(bank_balance, every corner). Each switch had an even finger count, so both
+end diffusions belonged to one terminal and that side had 5 to 10 % more
+junction, and its a strap lay next to the gate bar while the b strap did not.
+The switches now have odd finger counts and are gated from both ends, and the
+two sides differ by 0.29 %.
 
 Tail, buffer and prescaler
 --------------------------
