@@ -6,21 +6,22 @@
 .param vdd=1.5 vpre=2.5 vddd=1.2
 
 * timeline: reset and start at 1 ns, the first window at 42 ns, done at 342 ns.
-* vtune then steps to 0.3 and 1.2 V, and each frequency is read 10 ns after its
-* step, because the 1 kohm source and about 2 pF of varactor channel settle with
-* a 2 ns time constant.
-.param tlow=342.5n thigh=356.5n
+* vtune then steps to 0.3 and 1.2 V, and each frequency is read over 40 periods
+* from 4 ns after its step, once the picked band's tail segment, the tuning node
+* and the varactor's gate bias have settled.
+.param tlow=342.5n thigh=348.5n
 
 * supplies, one source a rail for the power figure
 vcc vcc 0 {vdd}
 vpre vpre 0 {vpre}
 vddd vddd 0 {vddd}
 
-* enable, and vtune from the loop filter's 1 kohm: 0.75 V, then 0.3 and 1.2 V in the picked band
+* enable, and vtune through 100 ohm, as the loop filter's shunt capacitor would
+* drive it: 0.75 V, then 0.3 and 1.2 V in the picked band
 ven ensrc 0 {vddd}
 ren ensrc en 200
 vtn tunesrc 0 pwl(0 0.75 {tlow} 0.75 {tlow+100p} 0.3 {thigh} 0.3 {thigh+100p} 1.2)
-rtn tunesrc vtune 1k
+rtn tunesrc vtune 100
 
 * 100 MHz reference, reset and start with real edges
 vclk clksrc 0 pulse(0 {vddd} 2n 50p 50p 4.95n 10n)
@@ -148,7 +149,7 @@ save xdut.bp xdut.bn done frz band3 band2 band1 band0 vcc vpre vddd vcc#branch v
 * quarter and moved the VCO by 0.03 %; over a whole run it saved little.
 set xtrtol=7
 option method=trap reltol=1e-3 klu
-tran 2p 370n 0 2p
+tran 2p 354.5n 0 2p
 
 let vd = v(xdut.bp) - v(xdut.bn)
 meas tran done_at when v(done)=0.6 rise=1
@@ -172,10 +173,10 @@ meas tran n_on find on_lines at=344n
 meas tran n_off find off_lines at=344n
 meas tran n_park find park_lines at=344n
 meas tran n_parkb find parkb_lines at=344n
-meas tran tlow1 when vd=0 rise=1 td=352.5n
-meas tran tlow2 when vd=0 rise=81 td=352.5n
-meas tran thigh1 when vd=0 rise=1 td=366.5n
-meas tran thigh2 when vd=0 rise=81 td=366.5n
+meas tran tlow1 when vd=0 rise=1 td=346.5n
+meas tran tlow2 when vd=0 rise=41 td=346.5n
+meas tran thigh1 when vd=0 rise=1 td=352.5n
+meas tran thigh2 when vd=0 rise=41 td=352.5n
 let supply_power = -(v(vcc)*vcc#branch + v(vpre)*vpre#branch + v(vddd)*vddd#branch)
 meas tran power avg supply_power from=30n to=330n
 
@@ -191,8 +192,8 @@ if (n_on ne band_picked) or (n_off ne 15 - band_picked) or (n_park + n_parkb ne 
   echo "main: logic lines disagree with band $&band_picked: $&n_on bank_on, $&n_off bank_off, $&n_park park, $&n_parkb parkb"
   quit 1
 end
-let f_low_ghz = 80/(tlow2-tlow1)/1e9
-let f_high_ghz = 80/(thigh2-thigh1)/1e9
+let f_low_ghz = 40/(tlow2-tlow1)/1e9
+let f_high_ghz = 40/(thigh2-thigh1)/1e9
 let below = 26.0 - f_low_ghz
 let above = f_high_ghz - 26.0
 let hold_margin_mhz = 1000*(below*(below le above) + above*(above lt below))

@@ -4,8 +4,8 @@
 .param vt=0.75 vt1={vt} vt2={vt} vt3={vt} vt4={vt} tstep=1 hold=1 hold_mid=1
 .include vco_fixture.sp
 
-* small start kick, as thermal noise would give
-.ic v(bp)=1.42 v(bn)=1.32
+* start kick into the tank, 40 ps of 6 mA, as in the tune bench
+itk bn bp dc 0 pulse(0 6m 20p 10p 10p 20p)
 
 .control
 set num_threads=1

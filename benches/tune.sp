@@ -1,14 +1,16 @@
 * tune: every band at five tuning voltages, read once the oscillation has settled
 
 .param band=0 enable=1 ten=10n
-.param vt=0.3 vt1=0.4 vt2=0.75 vt3=1.1 vt4=1.2 tstep=2.5n hold=2n hold_mid=2.5n
+.param vt=0.3 vt1=0.4 vt2=0.75 vt3=1.1 vt4=1.2 tstep=2n hold=2n hold_mid=2.5n
 .include vco_fixture.sp
 
 * ngspice checks the npn13G2 against the card's vce_max and vbe_max
 .option warn=1 maxwarns=200
 
-* small start kick, as thermal noise would give
-.ic v(bp)=1.42 v(bn)=1.32
+* Start kick into the tank, 40 ps of 6 mA, which starts the tank near its final
+* swing, so that the first point is read 2 ns after the start. An .ic on the
+* bases failed the operating point at ff_hot in band 15.
+itk bn bp dc 0 pulse(0 6m 20p 10p 10p 20p)
 
 .control
 set num_threads=1
@@ -25,20 +27,20 @@ save bp bn outp outn vtune vcore#branch
 + xbank.xu0_b xbank.xu1_b xbank.xu2_b xbank.xu3_b xbank.xu4_b xbank.xu5_b xbank.xu6_b xbank.xu7_b
 + xbank.xu8_b xbank.xu9_b xbank.xu10_b xbank.xu11_b xbank.xu12_b xbank.xu13_b xbank.xu14_b
 
-* One run a band: start-up at 0.3 V for 2.5 ns, then steps to 0.4, 0.75, 1.1 and
-* 1.2 V, held for 2, 2.5, 2.5 and 2 ns. The two 0.35 V steps get the longer holds:
-* with 2 ns each, at ss_cold the frequency at 0.75 and 1.1 V still moved 26 to
-* 50 MHz between the two halves of the reading in seven bands, which then ran a
-* second time; with 2.5 ns three bands did. Each point is read over the last
-* 0.9 ns of its hold, in two halves, and counts only if frequency and swing
-* agree between them (settled). A band with an unsettled point runs once more
-* with every time 2.5 times as long; the post step takes the last line of each
-* point.
+* One run a band: start-up at 0.3 V for 2 ns, then steps to 0.4, 0.75, 1.1 and
+* 1.2 V, held for 2, 2.5, 2.5 and 2 ns. A step couples a share of itself onto
+* the varactor gates, which relax through their 1 kohm feeds in about 0.5 ns,
+* so the two 0.35 V steps get the longer holds; with 1.5 ns holds bands 0 to 2
+* still moved 30 to 80 MHz between the two halves of the 0.75 V reading. Each
+* point is read over the last 0.9 ns of its hold, in two halves, and counts
+* only if frequency and swing agree between them (settled). A band with an
+* unsettled point runs once more with every time 2.5 times as long; the post
+* step takes the last line of each point.
 foreach b 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   foreach stretch 1 2.5
     let hold_s = $stretch*2e-9
     let mid_s = $stretch*2.5e-9
-    let first_s = $stretch*2.5e-9
+    let first_s = $stretch*2e-9
     let ends = vector(5)
     let ends[0] = first_s
     let ends[1] = ends[0] + hold_s
@@ -144,32 +146,29 @@ foreach b 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   end
 end
 
-* Band 15 at 1.1 V again, started from its own operating point and read at the
-* same time as the stepped point of the first schedule. Every bias node behind
-* the varactor then starts where it settles, so the two readings differ by what
-* the steps left unsettled.
+* Band 15 at 1.1 V again, started from its own operating point and read once
+* the start-up has settled. Every bias node behind the varactor then starts
+* where it settles, so the two readings differ by what the steps left
+* unsettled.
 alterparam band=15
 alterparam vt=1.1
 alterparam vt1=1.1
 alterparam vt2=1.1
 alterparam vt3=1.1
 alterparam vt4=1.1
-alterparam tstep=2.5n
-alterparam hold=2n
-alterparam hold_mid=2.5n
 reset
 option method=trap reltol=1e-3 klu
-tran 1p 9.5n 0 1p
+tran 1p 4n 0 1p
 rusage time
 let vd = v(bp)-v(bn)
 let ta1 = -1
 let ta8 = -1
 let tb1 = -1
 let tb8 = -1
-meas tran ta1 when vd=0 rise=1 from=8.6n
-meas tran ta8 when vd=0 rise=8 from=8.6n
-meas tran tb1 when vd=0 rise=1 from=9.05n
-meas tran tb8 when vd=0 rise=8 from=9.05n
+meas tran ta1 when vd=0 rise=1 from=3.1n
+meas tran ta8 when vd=0 rise=8 from=3.1n
+meas tran tb1 when vd=0 rise=1 from=3.55n
+meas tran tb8 when vd=0 rise=8 from=3.55n
 if (ta1 gt 0) and (ta8 gt ta1) and (tb1 gt 0) and (tb8 gt tb1)
   let fa = 7/(ta8-ta1)
   let fosc = 7/(tb8-tb1)

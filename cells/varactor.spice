@@ -18,15 +18,16 @@ xrn gn vg gnd rppd w=0.5u l=2u b=0
 .ends varactor_section
 
 * Transmission gate from vtune or from the park level onto a section; the
-* logic gives both polarities of the park bit. About 500 ohm at mid-rail, so
-* that a 1.0-unit trim's tune node (about 0.4 pF of channel and junction)
-* follows vtune in about 0.2 ns, faster than the gates' own 1 kohm bias; at
-* 1 and 2 um the gate's 2 kohm made the trims the slowest part of a vtune step.
+* logic gives both polarities of the park bit. At ss_cold, with vddd at 1.08 V
+* and the section near mid-rail, the nmos is nearly off and the pmos carries
+* the section's charge alone, so both are three times the size that served at
+* tt: 4 and 8 um left a trim's tune node (about 1 pF) settling with 2.3 ns, and
+* band 14 read 70 MHz low at the end of its 0.75 V hold.
 .subckt varactor_park tune vtune vpark park parkb vddd gnd
-xan tune parkb vtune gnd sg13_lv_nmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u
-xap tune park vtune vddd sg13_lv_pmos w=8u l=0.13u as=2.32p ad=2.32p ps=16.58u pd=16.58u
-xpn tune park vpark gnd sg13_lv_nmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u
-xpp tune parkb vpark vddd sg13_lv_pmos w=8u l=0.13u as=2.32p ad=2.32p ps=16.58u pd=16.58u
+xan tune parkb vtune gnd sg13_lv_nmos w=12u l=0.13u ng=3 as=3.48p ad=3.48p ps=25.74u pd=25.74u
+xap tune park vtune vddd sg13_lv_pmos w=24u l=0.13u ng=6 as=6.96p ad=6.96p ps=49.74u pd=49.74u
+xpn tune park vpark gnd sg13_lv_nmos w=12u l=0.13u ng=3 as=3.48p ad=3.48p ps=25.74u pd=25.74u
+xpp tune parkb vpark vddd sg13_lv_pmos w=24u l=0.13u ng=6 as=6.96p ad=6.96p ps=49.74u pd=49.74u
 .ends varactor_park
 
 * A unit is one section on vgh and one on vgl, of wv=62u, nf=60, side=8.25u; the

@@ -5,8 +5,10 @@
 + bank_off0 bank_off1 bank_off2 bank_off3 bank_off4 bank_off5 bank_off6 bank_off7 bank_off8 bank_off9 bank_off10 bank_off11 bank_off12 bank_off13 bank_off14
 + park0 park1 park2 park3 parkb0 parkb1 parkb2 parkb3 frz outp outn div64 res0 res1 res2 gnd
 
-* tank and core
-xcoil bp bn vbias coil_tank lhalf=38p
+* tank and core; the coil is 36.8 pH a side against 38 pH before the core,
+* varactor and bank were drawn, whose wiring adds about 60 fF to each emitter
+* and 18 fF to each base
+xcoil bp bn vbias coil_tank lhalf=36.8p
 xcore vcc bp bn emp emn gnd vco_core
 xemit emp emn tail coil_emit
 xtail vcc en tail vbias park0 park1 park2 park3 parkb0 parkb1 parkb2 parkb3 gnd vco_tail

@@ -71,6 +71,20 @@ point agree within 4 MHz at every corner (VCO fixture, schematic). The old
 mirror's pmos also ran out of headroom at ss_cold (vgh moved 0.23 V/V with
 vcc); the new pull-ups and a low-density replica feed read at most 0.02 V/V.
 
+**Park gates too weak at ss_cold.** With the gate bias settled, band 14 at
+ss_cold still drifted 70 MHz over the 2.5 ns of its 0.75 V hold, and the tune
+bench ran bands 11 to 15 a second time. A probe showed vtune and the trims'
+tune nodes, not the gate bias, still moving: with vddd at 1.08 V and the node
+near mid-rail the park gate's nmos is nearly off, and a trim's tune node
+(about 1 pF) followed vtune through some 2.4 kohm. Both devices of every park
+gate are three times wider, and the same point settles about twice as fast.
+
+**Bands lowered by the drawn blocks.** Extraction added about 60 fF to each
+emitter (core 30, bank 15, varactor 12 fF) and 18 fF to each base, and the top
+of band 0 fell to 27.84 GHz at lowf_hot and 27.89 GHz at ss_cold (tune bench,
+extracted). The coil went from 38 to 36.8 pH a side, which puts the top edge
+back above 28 GHz with the low edge still below 24 GHz at highf_cold.
+
 **Tuning node too slow for the settle test.** The first settle test rejected
 most points, since a 1 kohm source charged the varactor channel and a 3 kohm
 gate feed relaxed the gates. The fixture drives vtune from 100 ohm (the loop
@@ -190,7 +204,23 @@ margin are set. A smaller varactor trades one row for the other.
    1.19 GHz/V at ss_cold, but the half-span margin fell to -22 MHz at ff_hot
    and -32 MHz at highf_cold. Not taken.
 
-Both attempts read a gate bias that the bench pumped (R4-1 above).
+Both attempts read a gate bias that the bench pumped (R4-1 above). With the
+bias repaired and the core, varactor and bank extracted, the static KVCO runs
+from 1.00 to 1.30 GHz/V over every band and corner (tune bench, five corners),
+a spread of 1.3, while the least half-span margin is 10 MHz at ff_hot.
+
+3. Every varactor section a fifth smaller (widths and fingers times 0.8,
+   coupling MIM sides times 0.89), extracted, tune at ss_cold, ff_hot and
+   lowf_hot: greatest KVCO 1.18, 1.13 and 1.18 GHz/V, met, but half-span
+   margins of -19, -58 and -55 MHz and a least overlap of 37 %. Not taken.
+   A tenth smaller with the bank units 7 % smaller kept the margin near zero
+   (-0.4 and -1.6 MHz at ff_hot and lowf_hot), and the greatest KVCO rose to
+   1.28 and 1.32 GHz/V with the higher bands. Not taken.
+
+A uniform cut trades the greatest KVCO against the smallest span one for one,
+so the row needs the spread itself to shrink: finer park levels, which
+halve the saw-tooth within each park group, or an amplitude loop that evens
+the swing on which the large-signal C-V depends.
 
 **Tuning centre of the highest band.** Every band's centre (the vtune at the
 mean of its 0.3 and 1.2 V frequencies) must lie within 0.7 to 0.8 V. The

@@ -235,3 +235,57 @@ five corners, schematic) named in the README.
      - ``phase_noise_10mhz``, ``phase_noise_1mhz``; pnoise prints the corner. 10 MHz met; 1 MHz stretch missed at ss_cold
        and lowf_hot.
 
+
+Review of the corners work
+--------------------------
+
+The schematic after the corners work was reviewed by reading, and checked by a
+sign-off run on a clean clone and by one probe: bands 15 and 4 of the VCO
+fixture at tt and ss_cold, each tuning point read once after the tune bench's
+steps and once from its own operating point.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 34 30 20
+
+   * - Case
+     - Severity
+     - Failing case
+     - Fix, or reason for none
+     - Covered by, status
+   * - R4-1
+     - serious
+     - The varactor gate bias came from 1.85 uA replicas (about 30 kohm) into
+       2 pF, a time constant near 0.15 us, while the tune bench holds a point
+       2 to 2.5 ns. Band 15 at tt read vgh 1.577 V after the steps and 1.314 V
+       from its own operating point, and a mean KVCO of 0.98 against
+       1.29 GHz/V, so every tuning figure came partly from the bench's steps.
+     - Each level comes from a large pmos follower under a slow loop around
+       the same Vth replica (design failure notes). The varactor is a leaf of
+       sections and park gates, and var_bias sits one level up.
+     - Project rows ``tune_static_reading`` (band 15 at 1.1 V stepped against
+       static, at most 15 MHz), ``gate_bias_settling`` and ``gate_bias_loop``
+       (varbias). STATUS_R41
+   * - R4-2
+     - serious
+     - The tail's gate filter sat on ground, so on a fast supply ramp the
+       loop's output pmos started fully on and the core ran well over its
+       current.
+     - The filter returns to vcc, and the start-up device pulls from g1, so
+       the tail rises from below (design failure notes).
+     - Project rows ``supply_ramp_current`` (peak over settled core current in
+       a 1 us ramp of every rail, at most 1.2) and ``soa_supply_ramp`` (bias
+       bench). STATUS_R42
+   * - R4-3
+     - moderate
+     - The 2/1 um pmos feeding the upper replica kept about 75 mV at ss_cold,
+       so vgh followed vcc.
+     - Pull-ups sized for 80 mV, a low-density replica feed, and a peaking
+       source fed by a copy of its own current.
+     - Project row ``gate_bias_supply`` (varbias, at most 0.05 V/V). STATUS_R43
+   * - R4-4
+     - serious
+     - CI cost 217 core-minutes, main 118 and tune 62, before the drawn
+       blocks, the model and the flow add to it.
+     - STATUS_R44_FIX
+     - doc/runtime.rst. STATUS_R44

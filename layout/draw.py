@@ -420,36 +420,51 @@ def section(cell, circuits, lines, part, y, inner, outer):
 
 
 def park(cell, circuits, lines, part, y, inner):
-    """A transmission gate across the axis, the nmos pair on the left and the pmos quad on the
-    right, both with tune on the middle strips. Park gates are contacted on top and parkb gates
-    below. Returns the centres of its substrate and well ties."""
+    """A transmission gate across the axis, the nmos on the left and the pmos on the right,
+    in 4 um fingers whose strips run vtune, tune, vpark, tune and again. Park gates are
+    contacted on top and parkb gates below. Returns the centres of its substrate and well ties."""
     tune, vtune, vpark, on, off = part["nodes"][:5]
     parts = {one["name"]: one for one in elements(circuits, "varactor_park")}
     n, p = parts["xan"]["params"], parts["xap"]["params"]
-    nmos = pcell("nmos", w=um(2 * n["w"]), l=um(n["l"]), ng=2)
-    pmos = pcell("pmos", w=um(2 * p["w"]), l=um(p["l"]), ng=4)
+    finger = 4.0
+    nmos = pcell("nmos", w=um(2 * n["w"]), l=um(n["l"]), ng=2 * round(n["w"] / finger))
+    pmos = pcell("pmos", w=um(2 * p["w"]), l=um(p["l"]), ng=2 * round(p["w"] / finger))
     (na, nstrips, ngates), (pa, pstrips, pgates) = fingers(nmos), fingers(pmos)
     nx, px = -inner - na[2], inner
     place(cell, nmos, nx, y - na[1])
     place(cell, pmos, px, y - pa[1])
 
-    # strips: vtune, tune, vpark on the nmos, vtune, tune, vpark, tune, vtune on the pmos
+    # strips
+    order = (vtune, tune, vpark, tune)
     height = min(na[3] - na[1], pa[3] - pa[1])
-    ns, ps = [nx + s for s in nstrips], [px + s for s in pstrips]
-    wiring = ((vtune, [ns[0], ps[0], ps[4]]), (tune, [ns[1], ps[1], ps[3]]), (vpark, [ns[2], ps[2]]))
-    for index, (net, xs) in enumerate(wiring):
+    strips = [(nx + x, order[i % 4]) for i, x in enumerate(nstrips)]
+    strips += [(px + x, order[i % 4]) for i, x in enumerate(pstrips)]
+    for index, net in enumerate((vtune, tune, vpark)):
         centre = y + height * (2 * index + 1) / 6
-        strap(cell, sorted(xs), centre - 0.225, centre + 0.225, reach=[lines[net]])
+        strap(cell, sorted(x for x, on_net in strips if on_net == net), centre - 0.225, centre + 0.225,
+              reach=[lines[net]])
         to_line(cell, lines, net, centre - 0.225, centre + 0.225)
 
-    # gates
-    ng = [(nx + g0, nx + g1) for g0, g1 in ngates]
-    pg = [(px + g0, px + g1) for g0, g1 in pgates]
-    ntop, ptop = y + na[3] - na[1], y + pa[3] - pa[1]
-    high = [gate_bar(cell, [ng[1]], 0, ntop), gate_bar(cell, [pg[0]], 0, ptop), gate_bar(cell, [pg[3]], 0, ptop)]
-    below = [gate_bar(cell, [ng[0]], 0, y, up=False), gate_bar(cell, pg[1:3], 0, y, up=False)]
+    # gates: between vtune and tune an nmos takes parkb and a pmos park, between tune and vpark
+    # the reverse; each run of one net gets its own contacted bar
+    high, below = [], []
+    for x, gates, top, park_on_vtune in ((nx, ngates, y + na[3] - na[1], False), (px, pgates, y + pa[3] - pa[1], True)):
+        for index, gate in enumerate(gates):
+            on_vtune = order[index % 4] == vtune or order[(index + 1) % 4] == vtune
+            is_park = on_vtune == park_on_vtune
+            if index and (order[(index - 1) % 4] == vtune or order[index % 4] == vtune) == on_vtune:
+                continue
+            run = [gate]
+            if index + 1 < len(gates) and (order[(index + 1) % 4] == vtune or order[(index + 2) % 4] == vtune) == on_vtune:
+                run.append(gates[index + 1])
+            run = [(x + g0, x + g1) for g0, g1 in run]
+            if is_park:
+                high.append(gate_bar(cell, run, 0, top))
+            else:
+                below.append(gate_bar(cell, run, 0, y, up=False))
     for net, bars in ((on, high), (off, below)):
-        box(cell, M1, bars[0][0], min(bar[1] for bar in bars), bars[-1][2], max(bar[3] for bar in bars))
+        box(cell, M1, min(bar[0] for bar in bars), min(bar[1] for bar in bars),
+            max(bar[2] for bar in bars), max(bar[3] for bar in bars))
         label(cell, M1, net, 0, (bars[0][1] + bars[0][3]) / 2)
 
     substrate, well = (nx - 1.2, y + height / 2), (px + pa[2] + 1.5, y + height / 2)
