@@ -33,7 +33,7 @@ signoff: build
 
 # The short benches at the crossings of the supply, temperature and process
 # ranges, outside CI; three runs at a time
-crossings: setup
+crossings: setup layout pex
 	signoff run crossings/waltz_tank_crossings.toml -j 3 --out build/crossings
 
 # npn13G2 fT and gm/Ic at tt, the table the HBTs are sized from

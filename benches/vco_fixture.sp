@@ -106,11 +106,6 @@ xcore vcore bp bn emp emn 0 vco_core
 xemit emp emn tail coil_emit
 xtail vcc en tail vbias park0 park1 park2 park3 parkb0 parkb1 parkb2 parkb3 0 vco_tail
 xvarbias vcc 0 vgh vgl vpark var_bias
-
-* A first guess at the gate bias's self-biased reference and loops (tt); in
-* some mismatch samples the operating point failed without it.
-.nodeset v(xvarbias.pgate)=1.02 v(xvarbias.base)=0.75 v(xvarbias.collector)=0.72 v(xvarbias.level)=0.85
-.nodeset v(xvarbias.g2h)=0.96 v(xvarbias.g2l)=0.50 v(vgh)=1.30 v(vgl)=0.90
 xvar emp emn vtune vgh vgl vpark park0 park1 park2 park3 parkb0 parkb1 parkb2 parkb3 vddd 0 varactor
 xbank emp emn on0 on1 on2 on3 on4 on5 on6 on7 on8 on9 on10 on11 on12 on13 on14
 + off0 off1 off2 off3 off4 off5 off6 off7 off8 off9 off10 off11 off12 off13 off14 0 cap_bank

@@ -25,12 +25,13 @@ xqout pgate collector gnd gnd npn13G2 Nx=1
 xmref pgate pgate vcc vcc sg13_lv_pmos w=8u l=1u ng=2
 xmlevel level pgate vcc vcc sg13_lv_pmos w=24u l=1u ng=6
 
-* Vbe plus PTAT drop, about 0.85 V; 15.5 um puts every band's C-V centre near
-* 0.75 V with the gate bias settled (11.5 um centred it with the bias pumped)
+* Vbe plus PTAT drop, about 0.85 V. 15.5 um puts every band's C-V centre
+* within 0.70 to 0.76 V (tune bench, extracted); 11.5 um had centred the bands
+* only while the old bias was pumped by the bench's steps.
 xrptat level emitter gnd rppd w=0.5u l=15.5u b=0
 xqvbe emitter emitter gnd gnd npn13G2 Nx=1
 
-* Tap for the lower replica, about 0.45 V. Trim: lengthening xrtrim raises vgl
+* Tap for the lower replica, about 0.47 V. Trim: lengthening xrtrim raises vgl
 * by about 2.6 mV per um and the small-signal C-V centre by about 0.35 mV per um
 * (varbias bench, tt), and leaves the tracking alone.
 xrdrop level source gnd rppd w=0.5u l=86u b=0

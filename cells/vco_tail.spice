@@ -15,15 +15,17 @@ xq2 g1 x e2 gnd npn13G2 Nx=8
 xr1 e2 gnd gnd rppd w=1u l=8u b=0 m=10
 
 * start-up: qs matches qd and pulls the rs current out of g1 (about 16 uA at
-* vcc = 1.1 V, 63 uA in rs once running) until the loop runs. qo, a copy of q1,
-* then saturates and holds sd near 20 mV. The emitter of qs must not go to x,
-* because q1 takes that current and the loop then starts from a few pA. qo is
-* an npn rather than an nmos because a 1 ns ramp couples x up by about 0.6 V
-* with no current in the loop.
+* vcc = 1.1 V, 63 uA in rs once running) until the loop runs. qo, a copy of q1
+* fed through 50 kohm, then sinks the rs current and holds sd low. The emitter
+* of qs must not go to x, because q1 takes that current and the loop then starts
+* from a few pA. qo is an npn rather than an nmos because a 1 ns ramp couples x
+* up by about 0.6 V with no current in the loop, and its base resistor keeps it
+* out of deep saturation, where the startup bench's first time point failed.
 xrs vcc sd gnd rppd w=1u l=8u b=9
 xqd sd sd gnd gnd npn13G2 Nx=8
 xqs g1 sd gnd gnd npn13G2 Nx=8
-xqo sd x gnd gnd npn13G2 Nx=1
+xrqo x qo gnd rppd w=0.5u l=100u b=0
+xqo sd qo gnd gnd npn13G2 Nx=1
 
 * gate filter and the output device, four loop units, about 1 mA. cf returns
 * to vcc, so g3 rides up with the supply and the pmos stays off through a

@@ -113,6 +113,12 @@ current. The start-up device now pulls from g1 to ground, matched to its
 diode, and a copy of q1 turns it off once the loop runs. The ramp reads
 1.0000 to 1.0001 at every corner.
 
+**Tail start-up device in deep saturation.** With qo's base on x, qo sat in
+deep saturation once the loop ran, and the startup bench's first time point
+failed at every corner, as did the operating point of two mismatch samples in
+the match bench. A 50 kohm base resistor gives qo the base current it needs
+to sink the start-up branch and keeps it out of deep saturation.
+
 **Output buffer in saturation.** The buffer gave -7 dBm at band 15 because
 its base was fed through 24 kohm and the base current left the sinks 0.13 V.
 A 6 kohm feed fixed the bias. The buffer later gained a common-emitter stage
