@@ -66,7 +66,9 @@ abridge_out [d_band3 d_band2 d_band1 d_band0
 + dpark3 dpark2 dpark1 dpark0 dfrz done
 + dbank_off14 dbank_off13 dbank_off12 dbank_off11 dbank_off10 dbank_off9 dbank_off8 dbank_off7 dbank_off6 dbank_off5 dbank_off4 dbank_off3 dbank_off2 dbank_off1 dbank_off0
 + dparkb3 dparkb2 dparkb1 dparkb0] to_vddd
-.model to_vddd dac_bridge out_low=0 out_high={vddd} t_rise=50p t_fall=50p
+* The ramps are 50.17 ps, off the step grid for the same reason: a 50 ps ramp is
+* 25 maximum steps from its start.
+.model to_vddd dac_bridge out_low=0 out_high={vddd} t_rise=50.17p t_fall=50.17p
 
 * the logic's drivers and wiring to the circuit's pins, as in the VCO fixture
 rbank_on14 dbank_on14 bank_on14 200
