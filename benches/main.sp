@@ -20,15 +20,17 @@ vddd vddd 0 {vddd}
 * drive it: 0.75 V, then 0.3 and 1.2 V in the picked band
 ven ensrc 0 {vddd}
 ren ensrc en 200
-vtn tunesrc 0 pwl(0 0.75 {tlow} 0.75 {tlow+100p} 0.3 {thigh} 0.3 {thigh+100p} 1.2)
+vtn tunesrc 0 pwl(0 0.75 {tlow} 0.75 {tlow+100.31p} 0.3 {thigh} 0.3 {thigh+100.31p} 1.2)
 rtn tunesrc vtune 100
 
-* 100 MHz reference, reset and start with real edges
-vclk clksrc 0 pulse(0 {vddd} 2n 50p 50p 4.95n 10n)
+* 100 MHz reference, reset and start with real edges. Every edge time and
+* every gap between two of them is off the grid of the 2 ps maximum step (see
+* the bridges below).
+vclk clksrc 0 pulse(0 {vddd} 2n 50.13p 50.13p 4.94913n 10n)
 rclk clksrc clk_ref 50
-vrst rstsrc 0 pwl(0 0 1n 0 1.05n {vddd})
+vrst rstsrc 0 pwl(0 0 1n 0 1.0513n {vddd})
 rrst rstsrc rst_n 200
-vstart startsrc 0 pwl(0 0 1n 0 1.05n {vddd})
+vstart startsrc 0 pwl(0 0 1n 0 1.0513n {vddd})
 rstart startsrc start 200
 vlong long 0 0
 vhigh tie_high 0 {vddd}
@@ -42,10 +44,10 @@ abridge_in [clk_ref rst_n start long
 + d_target10 d_target9 d_target8 d_target7 d_target6 d_target5 d_target4 d_target3 d_target2
 + d_target1 d_target0 d_div64 d_res3 d_res2 d_res1 d_res0] to_logic
 * The bridge and cosim delays are kept off the grid of the 2 ps maximum step.
-* With whole multiples of the step, a run of maximum steps from an input event
-* could land a few ulps short of the output event, and the temporary breakpoint
-* there then forced a step of about 1e-22 s, which Newton cannot solve
-* ('timestep too small').
+* Where two breakpoints are a whole number of steps apart with no other between
+* them (a clock edge 4.95 ns after the last, an output 25 steps after an input
+* event), a run of maximum steps ends a few ulps short of the second, and the
+* step of about 1e-21 s left to it cannot be solved ('timestep too small').
 .model to_logic adc_bridge in_low={0.4*vddd} in_high={0.6*vddd} rise_delay=20.29p fall_delay=20.29p
 
 acal [d_clk_ref d_rst_n d_start d_long
@@ -66,8 +68,7 @@ abridge_out [d_band3 d_band2 d_band1 d_band0
 + dpark3 dpark2 dpark1 dpark0 dfrz done
 + dbank_off14 dbank_off13 dbank_off12 dbank_off11 dbank_off10 dbank_off9 dbank_off8 dbank_off7 dbank_off6 dbank_off5 dbank_off4 dbank_off3 dbank_off2 dbank_off1 dbank_off0
 + dparkb3 dparkb2 dparkb1 dparkb0] to_vddd
-* The ramps are 50.17 ps, off the step grid for the same reason: a 50 ps ramp is
-* 25 maximum steps from its start.
+* The ramps are 50.17 ps, off the step grid for the same reason.
 .model to_vddd dac_bridge out_low=0 out_high={vddd} t_rise=50.17p t_fall=50.17p
 
 * the logic's drivers and wiring to the circuit's pins, as in the VCO fixture

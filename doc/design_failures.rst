@@ -144,13 +144,15 @@ Benches and simulation
 ----------------------
 
 **Main bench stopping on 'timestep too small'.** The main bench stopped at
-logic edges at every corner in turn (240 to 355 ns), whatever the integration,
-solver, delays or edge rates. The cause was a time step landing a few ulps
-short of an event: with bridge and cosim delays that were whole multiples of
-the maximum step, a run of maximum steps from an input event ended about
-2.5e-22 s short of the output event, and the step to that breakpoint swamped
-the matrix. The bridge delays are now 20.29 ps and the cosim delay 100.37 ps,
-off the step grid, and the bench runs to its end at every corner.
+logic edges at one corner or another (22 to 355 ns), whatever the integration,
+solver, delays or edge rates. The cause is two breakpoints a whole number of
+2 ps maximum steps apart with no other breakpoint between them: the run of
+maximum steps from the first ends a few ulps short of the second (at
+highf_cold, 2.6e-21 s short of the clock edge at 22 ns, 4.95 ns after the
+clock's last edge), and the step left to it cannot be solved. The bridge and
+cosim delays (20.29 and 100.37 ps), the logic's output ramps (50.17 ps), the
+clock's edges and width (50.13 ps, 4.94913 ns), the reset ramp (51.3 ps) and
+the tuning ramps (100.31 ps) are all off that grid.
 
 **Trapezoidal frequency warping.** Trapezoidal integration at a 1 ps step
 reads the VCO 0.23 % below a 0.1 ps reference, the (omega h)^2 / 12 of the
