@@ -265,7 +265,14 @@ steps and once from its own operating point.
        sections and park gates, and var_bias sits one level up.
      - Project rows ``tune_static_reading`` (band 15 at 1.1 V stepped against
        static, at most 15 MHz), ``gate_bias_settling`` and ``gate_bias_loop``
-       (varbias). STATUS_R41
+       (varbias). Met in the CI run named in the README
+       (extracted core, varactor and bank): band 15 at 1.1 V reads at most
+       5.7 MHz (ff_hot) from its static point; the gate bias settles within
+       0.75 ns (ss_cold), loop phase margin at least 87.9 degrees. The match
+       bench's 1.2 V reading, 2 ns after its 0.9 V step, was run once against
+       the same point from its own operating point (band 7, tt, nominal
+       devices, outside CI): 26.4111 GHz both, within 0.1 MHz. The pnoise
+       bench holds vtune at 0.75 V from its operating point and makes no step.
    * - R4-2
      - serious
      - The tail's gate filter sat on ground, so on a fast supply ramp the
@@ -275,17 +282,25 @@ steps and once from its own operating point.
        the tail rises from below (design failure notes).
      - Project rows ``supply_ramp_current`` (peak over settled core current in
        a 1 us ramp of every rail, at most 1.2) and ``soa_supply_ramp`` (bias
-       bench). STATUS_R42
+       bench). Met in the same run: peak over
+       settled at most 1.0001 (ss_cold), no warnings.
    * - R4-3
      - moderate
      - The 2/1 um pmos feeding the upper replica kept about 75 mV at ss_cold,
        so vgh followed vcc.
      - Pull-ups sized for 80 mV, a low-density replica feed, and a peaking
        source fed by a copy of its own current.
-     - Project row ``gate_bias_supply`` (varbias, at most 0.05 V/V). STATUS_R43
+     - Project row ``gate_bias_supply`` (varbias, at most 0.05 V/V). Met in the same run:
+       at most 0.026 V/V (lowf_hot), 0.024 at ss_cold.
    * - R4-4
      - serious
      - CI cost 217 core-minutes, main 118 and tune 62, before the drawn
        blocks, the model and the flow add to it.
-     - STATUS_R44_FIX
-     - doc/runtime.rst. STATUS_R44
+     - The main bench reads its edges 4 ns after
+       each step (354.5 ns in place of 370); the tune bench starts each band
+       from a current kick and holds its first point 2 ns; the trims' park
+       gates settle most bands in their first run. Extraction and the
+       replica-loop gate bias then added more than these saved.
+     - doc/runtime.rst. Not met: the CI run named in
+       the README took 238 core-minutes; ``ci_two_core_budget`` stays in
+       signoff/pending with the attempts.

@@ -16,9 +16,10 @@ def report(logs: dict[str, Path], commit: str) -> str:
         "Per-band table",
         "==============",
         "",
-        f"Schematic runs of the tune bench (benches/tune.sp) at commit {commit}, each band",
-        "at vtune 0.3, 0.75 and 1.2 V. Margin is the smaller half-span less half the step",
-        "to the neighbour on that side and 125 MHz.",
+        f"Runs of the tune bench (benches/tune.sp) at commit {commit}, with the core, varactor",
+        "and bank extracted from their layout and the other blocks from their schematics;",
+        "each band at vtune 0.3, 0.75 and 1.2 V. Margin is the smaller half-span less half",
+        "the step to the neighbour on that side and 125 MHz.",
     ]
     for corner, log in logs.items():
         table = band_table(tune_points(log))

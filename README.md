@@ -2,23 +2,25 @@
 
 waltz-tank is a self-calibrating 24 to 28 GHz differential Colpitts VCO in IHP
 SG13G2, for the clock PLL of an optical-link transceiver. A common-collector
-npn13G2 pair (four Nx=8 a side) resonates a lumped coil (38 pH a side, Q 15)
+npn13G2 pair (four Nx=8 a side) resonates a lumped coil (36.8 pH a side, Q 15)
 through a 3 pF base-emitter MIM. Its tuning sits in the Colpitts feedback,
 across the emitters: an sg13_lv MOS varactor, AC-coupled and biased from Vth
-replicas, and a 15-unit thermometer cap_cmim bank, which give 16 coarse bands.
-The tail current steps up with the band code, from 9.6 to 30.0 mA at tt (bias
-bench, schematic, in the CI run named under Results), so that
-the swing varies less across bands; there is no amplitude loop yet. An
-output buffer (a common-emitter stage and emitter followers) drives 50 ohm
-per side. A CML divide-by-64 ripple prescaler counts the VCO, and a
-SystemVerilog FSM compares its counts with a 100 MHz reference at power-up, so
-the band it picks holds the target with the tuning voltage mid-window. Every
-block is a hand-written transistor netlist.
+replicas through pmos followers, and a 15-unit thermometer cap_cmim bank,
+which give 16 coarse bands. The core, the varactor and the bank are drawn by
+one gdstk script (`layout/draw.py`, pictures in `doc/layout_*.png`), pass the
+kit's DRC and LVS, and every bench simulates their extraction. The tail
+current steps up with the band code, from 9.6 to 30.0 mA at tt, so that the
+swing varies less across bands; there is no amplitude loop yet. An output
+buffer (a common-emitter stage and emitter followers) drives 50 ohm per side.
+A CML divide-by-64 ripple prescaler counts the VCO, and a SystemVerilog FSM
+compares its counts with a 100 MHz reference at power-up, so the band it picks
+holds the target with the tuning voltage mid-window. Every block is a
+hand-written transistor netlist.
 
 ```
  vcc 1.5 V                                        vpre 2.5 V                  vddd 1.2 V
     |                                                  |                           |
-  coil_tank (38 pH a side) -- bp/bn ----+------- pre_input -- cml_div2 x6 -- cml2cmos x4 --> div64 (res[3]), res[2:0]
+  coil_tank (36.8 pH a side) -- bp/bn --+------- pre_input -- cml_div2 x6 -- cml2cmos x4 --> div64 (res[3]), res[2:0]
     | centre tap (20 ohm)      |        |          ^ frzp/frzn                               |
     | vbias         vco_core (C_T 3 pF)            cmos2cml <-- frz ----------- waltz_cal (SystemVerilog)
     |                          | ep/en                                               ^ clk_ref 100 MHz
@@ -34,37 +36,39 @@ block is a hand-written transistor netlist.
 
 The table is the sign-off's own (`build/signoff/waltz_tank/spec/table.md`) from
 the CI run of `.ci/run` on a clean clone with an empty HOME on 2026-12-24
-(commit 1b1dd4e, about 195 core-minutes, 33 minutes on 8 cores), which ended
-SIGNOFF OPEN; the runs of 9fba5be and 67ccf10, with the same cells and
-benches, gave the same table. Every figure
-comes from the schematic netlists with estimated wire loads; no block is drawn
-yet. The whole circuit calibrates at all five corners:
+(commit 55a6866, 238 core-minutes, 38.5 minutes on 8 cores), which ended
+SIGNOFF OPEN for the whole circuit and SIGNOFF PASS for the core, the
+varactor and the bank. Every transistor figure comes from netlists in which
+the core, the varactor and the bank are Magic's extraction of their drawn
+layout (capacitance only, fingers merged) and every other block is its
+schematic; the sign-off's status column says "on the schematic" because those
+other blocks are not drawn. The whole circuit calibrates at all five corners:
 
 | Corner | Band picked | Hold margin (MHz) | Power (mW) |
 |---|---|---|---|
-| tt | 8 | 366 | 84.0 |
-| ss_cold | 5 | 270 | 65.6 |
-| lowf_hot | 5 | 313 | 68.9 |
-| ff_hot | 10 | 288 | 117.0 |
-| highf_cold | 11 | 299 | 110.8 |
+| tt | 7 | 230 | 82.2 |
+| ss_cold | 4 | 319 | 65.2 |
+| lowf_hot | 4 | 390 | 68.7 |
+| ff_hot | 9 | 277 | 114.4 |
+| highf_cold | 10 | 240 | 108.1 |
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Whole circuit, 40 ns counts, vtune held at 0.75 V, calibrates to 26.0 GHz: the band picked holds 26.0 GHz within 0.3 to 1.2 V (margin) | at least 0 | 366.09 | MHz | tt | 366.09 | 366.09 | met on the schematic |
-| The same calibration at every corner | at least 0 | 269.91 | MHz | ss_cold | 269.91 | 366.09 | met on the schematic |
-| Power from every rail of the transistor circuit while calibrating | at most 120 | 84.015 | mW | tt | 84.015 | 84.015 | met on the schematic |
-| Lowest frequency that some band reaches within 0.3 to 1.2 V | at most 24 | 23.766 | GHz | highf_cold | 21.724 | 23.766 | met on the schematic |
-| Highest frequency that some band reaches within 0.3 to 1.2 V | at least 28 | 28.909 | GHz | lowf_hot | 28.909 | 30.779 | met on the schematic |
-| Least overlap of adjacent bands, as a share of the wider band's span | at least 30 | 40.382 | % | ff_hot | 40.382 | 47.742 | met on the schematic |
-| Least mean KVCO over 0.4 to 1.1 V, over every band | at least 0.5 | 0.92271 | GHz/V | highf_cold | 0.92271 | 1.108 | met on the schematic |
-| Greatest mean KVCO over 0.4 to 1.1 V, over every band | at most 1.2 | 1.4261 | GHz/V | ss_cold | 1.1257 | 1.4261 | missed on the schematic |
-| Output into 50 ohm, the weaker side, over every band and tuning point | at least -6 | -5.6677 | dBm | lowf_hot | -5.6677 | -1.2649 | met on the schematic |
-| Stretch: 0 dBm output per side | at least 0 | -5.6677 | dBm | lowf_hot | -5.6677 | -1.2649 | missed on the schematic (stretch) |
-| Phase noise at 10 MHz offset from 26 GHz (estimate: extracted tank Q, .noise, Leeson) | at most -110 | -118.63 | dBc/Hz | lowf_hot | -127.77 | -118.63 | met on the schematic |
-| Stretch: phase noise at 1 MHz offset (estimate) | at most -95 | -92.117 | dBc/Hz | lowf_hot | -104.65 | -92.117 | missed on the schematic (stretch) |
-| Amplitude reaches 90% of final within 3 ns of enable, lowest band | at most 3 | 1.3111 | ns | lowf_hot | 0.80029 | 1.3111 | met on the schematic |
-| Band-centre frequency under mismatch: in each sample the band nearest 26.0 GHz at 0.75 V holds it within 0.3 to 1.2 V | at least 0 | 37.017 | MHz | tt sample 12 | 37.017 | 486.46 | met on the schematic |
-| Tail current under mismatch: each side still gives at least -6 dBm into 50 ohm | at least -6 | -3.1237 | dBm | tt sample 17 | -3.1237 | -1.57 | met on the schematic |
+| Whole circuit, 40 ns counts, vtune held at 0.75 V, calibrates to 26.0 GHz: the band picked holds 26.0 GHz within 0.3 to 1.2 V (margin) | at least 0 | 229.51 | MHz | tt | 229.51 | 229.51 | met on the schematic |
+| The same calibration at every corner | at least 0 | 229.51 | MHz | tt | 229.51 | 390.17 | met on the schematic |
+| Power from every rail of the transistor circuit while calibrating | at most 120 | 82.161 | mW | tt | 82.161 | 82.161 | met on the schematic |
+| Lowest frequency that some band reaches within 0.3 to 1.2 V | at most 24 | 23.75 | GHz | highf_cold | 21.814 | 23.75 | met on the schematic |
+| Highest frequency that some band reaches within 0.3 to 1.2 V | at least 28 | 28.204 | GHz | lowf_hot | 28.204 | 30.012 | met on the schematic |
+| Least overlap of adjacent bands, as a share of the wider band's span | at least 30 | 49.56 | % | ss_cold | 49.56 | 53.112 | met on the schematic |
+| Least mean KVCO over 0.4 to 1.1 V, over every band | at least 0.5 | 1.049 | GHz/V | highf_cold | 1.049 | 1.1024 | met on the schematic |
+| Greatest mean KVCO over 0.4 to 1.1 V, over every band | at most 1.2 | 1.3801 | GHz/V | ss_cold | 1.2943 | 1.3801 | missed on the schematic |
+| Output into 50 ohm, the weaker side, over every band and tuning point | at least -6 | -5.6562 | dBm | lowf_hot | -5.6562 | -1.2649 | met on the schematic |
+| Stretch: 0 dBm output per side | at least 0 | -5.6562 | dBm | lowf_hot | -5.6562 | -1.2649 | missed on the schematic (stretch) |
+| Phase noise at 10 MHz offset from 26 GHz (estimate: extracted tank Q, .noise, Leeson) | at most -110 | -119.47 | dBc/Hz | lowf_hot | -126.63 | -119.47 | met on the schematic |
+| Stretch: phase noise at 1 MHz offset (estimate) | at most -95 | -92.885 | dBc/Hz | lowf_hot | -103.32 | -92.885 | missed on the schematic (stretch) |
+| Amplitude reaches 90% of final within 3 ns of enable, lowest band | at most 3 | 1.3535 | ns | lowf_hot | 0.82181 | 1.3535 | met on the schematic |
+| Band-centre frequency under mismatch: in each sample the band nearest 26.0 GHz at 0.75 V holds it within 0.3 to 1.2 V | at least 0 | 280.12 | MHz | tt sample 10 | 280.12 | 407.62 | met on the schematic |
+| Tail current under mismatch: each side still gives at least -6 dBm into 50 ohm | at least -6 | -3.4857 | dBm | tt sample 11 | -3.4857 | -1.4987 | met on the schematic |
 | 80 ns counts: 40 targets from 24.5 to 27.5 GHz each land in a band that holds them within 0.3 to 1.2 V (model) | at least 40 |  | targets |  |  |  | not measured |
 | Longest of those calibrations (model) | at most 1000 |  | ns |  |  |  | not measured |
 | Failures of the self-checking bench of the logic around the model | at most 0 |  | failures |  |  |  | not measured |
@@ -74,34 +78,43 @@ yet. The whole circuit calibrates at all five corners:
 | Period of the /64 clock that timing is closed at | at most 2 |  | ns |  |  |  | not measured |
 | Worst setup and hold slack at the slow corner with 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Worst setup and hold slack at the fast corner with 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Each half of every band, less half a step and one 40 ns count plus 25 MHz, so the nearest pick always holds its target | at least 0 | 4.25 | MHz | ff_hot | 4.25 | 96.05 | met on the schematic |
+| Each half of every band, less half a step and one 40 ns count plus 25 MHz, so the nearest pick always holds its target | at least 0 | 52.4 | MHz | ff_hot | 52.4 | 71.45 | met on the schematic |
+| Change of the varactor's upper gate bias per volt of vcc, either sign | at most 0.05 | 0.025888 | V/V | lowf_hot | 0.0028832 | 0.025888 | met on the schematic |
+| Gate bias back within 2 mV after a 0.35 V vtune step through 1 kohm | at most 1 | 0.74883 | ns | ss_cold | 0.56545 | 0.74883 | met on the schematic |
+| Phase margin of the gate bias's replica loops, the worse of the two | at least 60 | 87.922 | degrees | highf_cold | 87.922 | 89.112 | met on the schematic |
 | Division ratio of the prescaler at the highest VCO frequency, 31.6 GHz | at least 63.9, at most 64.1 | 63.992 | ratio | ss_cold | 63.992 | 63.994 | met on the schematic |
 | State changes of the frozen prescaler at 31.6 GHz input | at most 0 | 0 | errors | tt | 0 | 0 | met on the schematic |
-| Net negative conductance of the tank over its loss with the core off, band 15, vtune 0.3 V (AC probe) | at least 2 | 1.161 | ratio | lowf_hot | 1.161 | 3.3407 | missed on the schematic |
+| Net negative conductance of the tank over its loss with the core off, band 15, vtune 0.3 V (AC probe) | at least 2 | 1.1238 | ratio | lowf_hot | 1.1238 | 3.2723 | missed on the schematic |
 | Common-mode resonances of the tank with negative conductance, 1 to 200 GHz (AC probe) | at most 0 | 0 | resonances | tt | 0 | 0 | met on the schematic |
-| Core current at band 15, 0.85 to 1.2 times its 29.8 mA at tt | at least 25.3, at most 35.7 | 26.361 | mA | lowf_hot | 26.361 | 33.966 | met on the schematic |
-| Voltage across the tail at band 15 | at least 0.3 | 0.34175 | V | ss_cold | 0.34175 | 0.54766 | met on the schematic |
-| The tail's self-biased loop after a supply ramp from 0 V: distance of its node from the operating point (a dead loop reads about 900 mV) | at least -100, at most 100 | -19.2 | mV | highf_cold | -19.2 | -14 | met on the schematic |
-| npn13G2 past vce_max or vbe_max (ngspice) and sg13_lv gate past 1.6 V, tank and buffer, every band and tuning point | at most 0 | 36 | warnings | highf_cold | 2 | 36 | missed on the schematic |
+| Core current at band 15, 0.85 to 1.2 times its 29.8 mA at tt | at least 25.3, at most 35.7 | 26.346 | mA | lowf_hot | 26.346 | 33.96 | met on the schematic |
+| Voltage across the tail at band 15 | at least 0.3 | 0.3418 | V | ss_cold | 0.3418 | 0.5477 | met on the schematic |
+| The tail's self-biased loop after a supply ramp from 0 V: distance of its node from the operating point (a dead loop reads about 900 mV) | at least -100, at most 100 | 70.218 | mV | ff_hot | 61.511 | 70.218 | met on the schematic |
+| Band 15 at 1.1 V read after the tune bench's steps against the same point from its own operating point | at most 15 | 5.7 | MHz | ff_hot | 0.1 | 5.7 | met on the schematic |
+| Peak core current during a 1 us ramp of every rail from 0 V, over its settled value, band 15 | at most 1.2 | 1.0001 | ratio | ss_cold | 1 | 1.0001 | met on the schematic |
+| npn13G2 past vce_max or vbe_max (ngspice) and tail sg13_lv gate past 1.6 V during that ramp | at most 0 | 0 | warnings | tt | 0 | 0 | met on the schematic |
+| npn13G2 past vce_max or vbe_max (ngspice) and sg13_lv gate past 1.6 V, tank and buffer, every band and tuning point | at most 0 | 15 | warnings | highf_cold | 0 | 15 | missed on the schematic |
 | npn13G2 past vce_max or vbe_max (ngspice) and sg13_lv gate past 1.6 V in the prescaler | at most 0 | 0 | warnings | tt | 0 | 0 | met on the schematic |
-| vtune at which each band reaches the mean of its 0.3 and 1.2 V frequencies, lowest band | at least 0.7 | 0.73346 | V | lowf_hot | 0.73346 | 0.78898 | met on the schematic |
-| The same centre, highest band | at most 0.8 | 0.81738 | V | highf_cold | 0.77631 | 0.81738 | missed on the schematic |
-| Smallest tank swing per side, at least 3 dB above the 0.25 V the prescaler is proven at | at least 0.354 | 0.19293 | V | lowf_hot | 0.19293 | 0.47646 | missed on the schematic |
+| vtune at which each band reaches the mean of its 0.3 and 1.2 V frequencies, lowest band | at least 0.7 | 0.70323 | V | highf_cold | 0.70323 | 0.73252 | met on the schematic |
+| The same centre, highest band | at most 0.8 | 0.75416 | V | ss_cold | 0.71988 | 0.75416 | met on the schematic |
+| Smallest tank swing per side, at least 3 dB above the 0.25 V the prescaler is proven at | at least 0.354 | 0.19049 | V | lowf_hot | 0.19049 | 0.4555 | missed on the schematic |
 | Division ratio at 31.6 GHz with 0.25 V per side | at least 63.9, at most 64.1 | 63.993 | ratio | ss_cold | 63.993 | 63.995 | met on the schematic |
 | Division ratio at 22.0 GHz with 0.25 V per side | at least 63.9, at most 64.1 | 63.994 | ratio | ss_cold | 63.994 | 63.995 | met on the schematic |
 
-Rows that are missed, and parts that are not built yet (the drawn core,
-varactor and bank, the Verilog-A model, the logic flow), stand in
-`signoff/pending` with their figures and reasons. The design failures met so
-far and their fixes are in `doc/design_failures.rst`, the review of the plan in
-`doc/design_review.rst`, and the per-band table at the five corners (the tune
-runs of the CI run of 9fba5be) in `doc/band_table.rst`.
+Rows that are missed, and parts that are not built yet (the Verilog-A model,
+the logic flow, the amplitude loop), stand in `signoff/pending` with their
+figures and reasons, and so does the CI budget. The design failures met so far
+and their fixes are in `doc/design_failures.rst`, the review of the plan in
+`doc/design_review.rst`, the per-band table at the five corners (the tune
+runs of the same CI run) in `doc/band_table.rst`, and the run time of every
+bench in `doc/runtime.rst`.
 
-Phase noise is a Leeson estimate (tank Q from an AC run with the core off,
-noise factor from .noise, signal power from a transient), not a periodic noise
-analysis. The tail's reference is a self-biased PTAT loop; its start-up from a
-supply ramp is the project row `tail_loop_startup` (bias bench). No block
-contains a feedback amplifier.
+Phase noise is a Leeson estimate (tank Q from an AC run of the extracted tank
+with the core off, noise factor from .noise, signal power from a transient),
+not a periodic noise analysis. The tail's reference is a self-biased PTAT
+loop; its start-up from a supply ramp is the project row `tail_loop_startup`
+and its current during a 1 us ramp of every rail `supply_ramp_current` (bias
+bench). The varactor's gate bias comes from pmos followers under two slow
+replica loops, whose phase margin is the project row `gate_bias_loop`.
 
 ## Use
 
@@ -110,8 +123,8 @@ last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
 means that every miss is on the list in `signoff/pending`, which is printed at
 the end of every CI run.
 
-Run the typical calibration (the main bench at tt; in the CI run of 1b1dd4e it
-took 18 minutes of one core):
+Run the typical calibration (the main bench at tt; in the CI run of 55a6866 it
+took 21 minutes of one core):
 
     make main
 
@@ -131,10 +144,11 @@ crossings of the process, supply, temperature and passive ranges, outside CI
 | Path | Contents |
 |---|---|
 | `cells/` | one block a file; `prescaler` and `waltz_tank` are the levels that benches include; `coils.spice` holds the lumped coils |
+| `layout/` | `draw.py` draws the core, varactor and bank from their netlists; `layout.mk` builds their GDS and the finger-merged extractions in `build/pex/` |
 | `rtl/` | `waltz_cal.sv`, its d_cosim wrapper and the make rules for the Verilator library |
-| `benches/` | ngspice decks of the sign-off rows; `vco_fixture.sp` is the VCO with its loads, shared by core, tune, startup, pnoise and match; `bias` and `varbias` check the tail, buffer and gate-bias references alone |
-| `waltz/` | measurement code of the post steps: frequency, counts, band figures, Leeson estimate, safe-operating-area count |
+| `benches/` | ngspice decks of the sign-off rows; `vco_fixture.sp` is the VCO with its loads, shared by core, tune, startup, pnoise and match; `bias` and `varbias` check the tail, buffer and gate-bias references alone; `core_alone`, `varactor_cv` and `bank_balance` check each drawn block alone |
+| `waltz/` | measurement code of the post steps (frequency, counts, band figures, Leeson estimate, safe-operating-area count) and the finger merger of the extracted netlists |
 | `tests/` | pytest, the logic testbench, test decks (`cases/`) and planted faults (`faults/`) |
-| `signoff/` | the configuration, the locked limits and the pending list |
+| `signoff/` | the configurations (the whole circuit, and each drawn block alone), the locked limits and the pending list |
 | `crossings/` | the configuration of the crossings run, outside CI |
-| `doc/` | design review, design failures, band plan, crossings and run times |
+| `doc/` | design review, design failures, band plan and table, crossings, run times and the layout pictures |
