@@ -45,9 +45,9 @@ abridge_in [clk_ref rst_n start long
 + d_target1 d_target0 d_div64 d_res3 d_res2 d_res1 d_res0] to_logic
 * The bridge and cosim delays are kept off the grid of the 2 ps maximum step.
 * Where two breakpoints are a whole number of steps apart with no other between
-* them (a clock edge 4.95 ns after the last, an output 25 steps after an input
-* event), a run of maximum steps ends a few ulps short of the second, and the
-* step of about 1e-21 s left to it cannot be solved ('timestep too small').
+* them (a clock edge 4.95 ns after the last, the end of a 50 ps output ramp),
+* a run of maximum steps ends a few ulps short of the second, and the step of
+* about 1e-21 s left to it cannot be solved ('timestep too small').
 .model to_logic adc_bridge in_low={0.4*vddd} in_high={0.6*vddd} rise_delay=20.29p fall_delay=20.29p
 
 acal [d_clk_ref d_rst_n d_start d_long
