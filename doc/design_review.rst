@@ -302,5 +302,5 @@ steps and once from its own operating point.
        gates settle most bands in their first run. Extraction and the
        replica-loop gate bias then added more than these saved.
      - doc/runtime.rst. Not met: the CI run named in
-       the README took 238 core-minutes; ``ci_two_core_budget`` stays in
+       the README took 225 core-minutes; ``ci_two_core_budget`` stays in
        signoff/pending with the attempts.

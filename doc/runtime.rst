@@ -10,11 +10,10 @@ Where the time goes
 Device load is most of every run. On 10 ns of the main bench at tt, with the
 core, varactor and bank extracted, ngspice took 5062 time points and 5.1 Newton
 iterations a point; device load was 75 % of the analysis and the KLU solve and
-factor most of the rest. Looser Newton tolerances change the iterations by
-only 1 to 5 % (attempt 2 below). A likely cause, not checked, is the junction
-limiting of the bipolar models: at 26 GHz a 2 ps step moves a base-emitter
-voltage by up to 70 mV. The tune bench's fixture takes 4.0 iterations a point
-at 1 ps.
+factor most of the rest. The iterations a point come from the bipolar junctions:
+at 26 GHz a 2 ps step moves a base-emitter voltage by up to 70 mV, past the
+junction limiting of the models, and looser Newton tolerances change them by 1
+to 5 %. The tune bench's fixture takes 4.0 iterations a point at 1 ps.
 
 Where the load goes was found by swapping one group of devices at a time for
 ideal parts on those 10 ns (run side by side; these runs only weigh the devices,
@@ -67,7 +66,7 @@ Trapezoidal integration at 1 ps stays in every bench but main, which runs at
 Per bench
 ---------
 
-From the CI run of commit 55a6866 on a clean clone with an empty HOME, which ended
+From the CI run of commit 29c2432 on a clean clone with an empty HOME, which ended
 SIGNOFF OPEN. The time of each run is from its deck being written to its log's
 last line, one thread on one core, with up to eight runs sharing the machine.
 
@@ -86,42 +85,42 @@ last line, one thread on one core, with up to eight runs sharing the machine.
      - ff_hot=0.1 highf_cold=0.1 lowf_hot=0.1 ss_cold=0.1 tt=0.1
    * - core
      - 5
-     - 0.3
+     - 0.2
      - 0.1
-     - ff_hot=0.1 highf_cold=0.1 lowf_hot=0.1 ss_cold=0.0 tt=0.1
+     - ff_hot=0.1 highf_cold=0.0 lowf_hot=0.1 ss_cold=0.0 tt=0.0
    * - main
      - 5
-     - 123.9
-     - 35.0
-     - ff_hot=22.9 highf_cold=35.0 lowf_hot=19.9 ss_cold=25.3 tt=20.8
+     - 119.4
+     - 33.6
+     - ff_hot=21.9 highf_cold=33.6 lowf_hot=18.9 ss_cold=24.8 tt=20.2
    * - match
      - 20
-     - 13.5
-     - 0.8
-     - 20 samples at tt, 0.58 to 0.83 each
+     - 11.3
+     - 0.7
+     - 20 samples at tt, 0.50 to 0.67 each
    * - pnoise
      - 5
-     - 6.3
-     - 1.4
-     - ff_hot=1.2 highf_cold=1.4 lowf_hot=1.4 ss_cold=1.4 tt=0.9
+     - 5.1
+     - 1.2
+     - ff_hot=0.9 highf_cold=1.2 lowf_hot=1.1 ss_cold=1.2 tt=0.8
    * - prescaler
      - 5
-     - 7.8
-     - 1.9
-     - ff_hot=1.9 highf_cold=1.6 lowf_hot=1.5 ss_cold=1.4 tt=1.4
+     - 6.1
+     - 1.5
+     - ff_hot=1.5 highf_cold=1.2 lowf_hot=1.2 ss_cold=1.1 tt=1.0
    * - startup
      - 5
-     - 8.1
-     - 1.7
-     - ff_hot=1.6 highf_cold=1.7 lowf_hot=1.6 ss_cold=1.6 tt=1.6
+     - 6.5
+     - 1.4
+     - ff_hot=1.3 highf_cold=1.4 lowf_hot=1.3 ss_cold=1.3 tt=1.3
    * - tune
      - 5
-     - 67.2
-     - 17.9
-     - ff_hot=12.4 highf_cold=17.9 lowf_hot=13.2 ss_cold=12.4 tt=11.4
+     - 65.4
+     - 15.3
+     - ff_hot=13.5 highf_cold=15.3 lowf_hot=10.8 ss_cold=13.3 tt=12.5
    * - varbias
      - 5
-     - 1.1
+     - 1.0
      - 0.3
      - ff_hot=0.3 highf_cold=0.1 lowf_hot=0.3 ss_cold=0.2 tt=0.2
    * - bank_balance (cap_bank)
@@ -148,13 +147,14 @@ last line, one thread on one core, with up to eight runs sharing the machine.
 Budget
 ------
 
-The CI run of 55a6866 took 238.2 core-minutes by the shell's ``time`` of the
-whole of .ci/run (236.5 user and 1.7 system) and 38.5 minutes of wall time on
-8 cores. The longest single run was the main bench at highf_cold, 35.0
+The CI run of 29c2432 took 225.1 core-minutes by the shell's ``time`` of the
+whole of .ci/run (223.5 user and 1.6 system) and 37.1 minutes of wall time on
+8 cores. The longest single run was the main bench at highf_cold, 33.6
 minutes, inside the 40 minutes for one run. The sum is NOT inside the budget:
-it is over the two-core ceiling of 190 by about 48 core-minutes
+it is over the two-core ceiling of 190 by about 35 core-minutes
 (``ci_two_core_budget`` in signoff/pending). On a two-core machine it would
-take about two hours. The CI run of b4c65bf, before the blocks were drawn and
+take about 113 minutes. The run of 55a6866, with the same cells and decks and
+the same figures, took 238.2. The CI run of b4c65bf, before the blocks were drawn and
 the gate bias given its replica loops, took 217; the failed run of 9bf10a7,
 whose main bench stopped early at highf_cold, 261 with the main bench at 134
 and tune at 76. The same decks have taken up to 20 % more or less from one
@@ -199,5 +199,5 @@ Attempts on the budget, in the order made:
 
 Against the 217 of b4c65bf (main 118, tune 62), the extracted blocks (about
 1200 capacitors in their netlists, besides the drawn devices) and the gate
-bias's replica loops added more than attempts 9 and 10 saved: main came to 124
-and tune to 67 core-minutes in the run of 55a6866.
+bias's replica loops added more than attempts 9 and 10 saved: main came to 119
+and tune to 65 core-minutes in the run of 29c2432.

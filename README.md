@@ -36,7 +36,7 @@ hand-written transistor netlist.
 
 The table is the sign-off's own (`build/signoff/waltz_tank/spec/table.md`) from
 the CI run of `.ci/run` on a clean clone with an empty HOME on 2026-12-24
-(commit 55a6866, 238 core-minutes, 38.5 minutes on 8 cores), which ended
+(commit 29c2432, 225 core-minutes, 37.1 minutes on 8 cores), which ended
 SIGNOFF OPEN for the whole circuit and SIGNOFF PASS for the core, the
 varactor and the bank. Every transistor figure comes from netlists in which
 the core, the varactor and the bank are Magic's extraction of their drawn
@@ -123,8 +123,8 @@ last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
 means that every miss is on the list in `signoff/pending`, which is printed at
 the end of every CI run.
 
-Run the typical calibration (the main bench at tt; in the CI run of 55a6866 it
-took 21 minutes of one core):
+Run the typical calibration (the main bench at tt; in the CI run of 29c2432 it
+took 20 minutes of one core):
 
     make main
 
