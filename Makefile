@@ -4,12 +4,13 @@ CONFIG := signoff/waltz_tank.toml
 CORNER ?= tt
 CORNERS := tt ss_cold ff_hot lowf_hot highf_cold
 
-.PHONY: all setup build test main signoff crossings tables band-table clean
+.PHONY: all setup build test main signoff crossings tables band-table plots clean
 
 all: build
 
 include rtl/rtl.mk
 include layout/layout.mk
+include model/model.mk
 
 # Python packages that the measurement code and its tests import
 setup: build/.setup
@@ -17,7 +18,7 @@ build/.setup:
 	python3 -m pip install -q numpy pytest
 	mkdir -p build && touch $@
 
-build: setup cosim layout pex
+build: setup cosim model layout pex
 
 test: build
 	python3 -m pytest -q
@@ -52,6 +53,15 @@ band-table: build
 	done; wait
 	python3 -m waltz.band_report $$(git rev-parse --short HEAD) $(foreach corner,$(CORNERS),$(corner)=build/corners/tune_$(corner)/spec/tune/$(corner)/run.log) \
 		> doc/band_table.rst
+
+# Datasheet plots from the runs of the last sign-off in build/ (make signoff or
+# .ci/run first), named after the commit checked out
+build/.plots-setup:
+	python3 -m pip install -q matplotlib
+	mkdir -p build && touch $@
+
+plots: build/.setup build/.plots-setup layout-png
+	python3 -m waltz.plots build/signoff/waltz_tank/spec doc $$(git rev-parse --short HEAD)
 
 clean:
 	rm -rf build

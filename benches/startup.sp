@@ -34,6 +34,11 @@ rusage time
 let vd = v(bp)-v(bn)
 let avd = abs(vd)
 
+* waveform for the datasheet's start-up plot
+set wr_vecnames
+set wr_singlescale
+wrdata startup.txt vd
+
 * A failed meas keeps its old value, so each one starts from a marker and
 * nothing is printed unless all of them ran and the amplitude had settled.
 let vd_max = -1

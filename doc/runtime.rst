@@ -196,6 +196,20 @@ Attempts on the budget, in the order made:
     138 rppd resistors 13 %. A gate bias with fewer sg13_lv devices is the
     next lever, then fewer bias resistors in the bank (four a unit); neither
     is made yet.
+12. Instruction count (issue of the model and flow; callgrind on 2 ns of the
+    main bench at tt, with frz held low so that the prescaler counts): the
+    PSP devices (111, OSDI) take 31 % of the instructions, the npn13G2 (159,
+    VBIC with self-heating) 24 %, the KLU factor and solve about 20 % and the
+    rppd (r3_cmc) about 4 %. The same 20 ns run without the prescaler took
+    63 % of the time of the whole. By these shares, dropping every device that
+    only holds a level (the gate bias's loops, the converters' dividers, the
+    followers' current sinks) would save about a tenth of main and a twentieth
+    of tune, some 16 core-minutes against the 35 over the ceiling. The length
+    of the main bench is set by the calibration itself: 30 reference cycles of
+    six-cycle trials with 40 ns counts after a 40 ns start, so about 340 ns
+    of the whole circuit at a 2 ps step at each corner. Eight such runs side by
+    side also took 20 % more CPU each than one run alone (94 against 78 s for
+    the same 20 ns).
 
 Against the 217 of b4c65bf (main 118, tune 62), the extracted blocks (about
 1200 capacitors in their netlists, besides the drawn devices) and the gate
