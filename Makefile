@@ -4,7 +4,7 @@ CONFIG := signoff/waltz_tank.toml
 CORNER ?= tt
 CORNERS := tt ss_cold ff_hot lowf_hot highf_cold
 
-.PHONY: all setup build test main signoff crossings tables band-table plots clean
+.PHONY: all setup build test main signoff crossings tables band-table model-table plots clean
 
 all: build
 
@@ -53,6 +53,11 @@ band-table: build
 	done; wait
 	python3 -m waltz.band_report $$(git rev-parse --short HEAD) $(foreach corner,$(CORNERS),$(corner)=build/corners/tune_$(corner)/spec/tune/$(corner)/run.log) \
 		> doc/band_table.rst
+
+# The model's fitted parameters at every corner, from the model bench's runs of
+# the last sign-off in build/
+model-table:
+	python3 -m waltz.model_table $$(git rev-parse --short HEAD) build/signoff/waltz_tank/spec > doc/model_table.rst
 
 # Datasheet plots from the runs of the last sign-off in build/ (make signoff or
 # .ci/run first), named after the commit checked out

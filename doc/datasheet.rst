@@ -260,7 +260,37 @@ periodic-steady-state figure.
 Behavioural model
 -----------------
 
-MODEL_SECTION
+``waltz_tank_model`` (model/waltz_tank_model.spice) has the pins of
+``waltz_tank`` and wraps the Verilog-A module ``waltz_vco``
+(model/waltz_vco.va), which OpenVAF compiles to build/model/waltz_vco.osdi
+(``make model``; a deck loads it with ``pre_osdi``). It reads like its
+equations. The emitter capacitance is
+
+  C_e = c_fix + sum of cunit_i over the bank lines that are on
+  + C_main(vtune) + sum over the trims of C_trim(vtune), or C_trim(vpark)
+  where the trim is parked,
+
+each varactor section following a smooth two-step C-V curve (one step for
+the sections on vgh and one for those on vgl), and the frequency is that of
+the Colpitts tank, f = 1 / (2 pi sqrt(L C_b C_e / (C_b + C_e))). The phase
+is integrated on an internal node (d phi / dt = 2 pi f) and the outputs are
+its sine. A second internal node counts VCO/4 periods while frz is low, and
+settles to the middle of a count while frz is high, as the frozen latches
+hold a whole state. div64 and res[2:0] decode it, so a bench of the model
+steps at the pace of div64 and the reference, not of the carrier.
+
+The parameters come from block runs at each corner, never from the
+assembled VCO (waltz/model_fit.py): an AC run of the bank and varactor with
+their gate bias gives each band's load and the varactor sections' shares;
+the core with its coils, tail and loads and an ideal emitter load of that
+size gives each band's frequency, emitter swing and output swing; the bank
+and the varactor driven alone at that swing and frequency give their
+large-signal capacitance. A least-squares fit of the tank equation to the
+core runs gives L and C_b, and the bank units place every band at 0.75 V.
+The model's phase noise at 10 MHz (pn10m) is a fixed -120 dBc/Hz for the
+record, not a fit, and the model adds no noise (see Open items).
+
+MODEL_FIGURES
 
 Layout
 ------
@@ -281,4 +311,22 @@ the kit's DRC and LVS, and every bench simulates Magic's extraction of it
 Open items
 ----------
 
-OPEN_ITEMS
+These rows and parts are not met or not built yet. Each stands in
+signoff/pending with its figures, and doc/design_failures.rst records the
+attempts on it.
+
+- The greatest mean KVCO (1.29 to 1.38 GHz/V on the first band of a park
+  group, against at most 1.2) is missed at every corner. A smaller varactor
+  meets it but leaves the bands too narrow to hold their half-span margins.
+- The core's net negative conductance over the tank's loss (the project's
+  own row, at least 2) falls to 1.12 at lowf_hot and 1.48 at ss_cold.
+- In the bands with the largest swing the varactor's gates reach 1.60 to
+  1.72 V, past the 1.6 V of the lv oxide, at highf_cold, ss_cold and tt.
+- At the worst-case corners the tank swing of the last band of a park group
+  falls to 0.19 V a side, below the 0.354 V that the project asks for the
+  prescaler's drive, although the prescaler still divides at 0.25 V.
+- There is no amplitude loop yet, so the swing follows the band and corner.
+- The model's phase-noise parameter is a fixed -120 dBc/Hz, not a fit from a
+  .noise run of the blocks, and the model adds no noise.
+- The whole CI run takes more CPU than the two-core budget allows
+  (doc/runtime.rst).

@@ -183,6 +183,34 @@ trim bits and no count meant anything. The bridge follows its inputs' order,
 the cosim smoke test checks the complements, and the main bench quits unless
 the lines that reach the circuit agree with the band it reads.
 
+Model and its fit
+-----------------
+
+**Model's phase and count nodes singular at the operating point.** ngspice
+evaluates OSDI devices in the operating point before a transient with neither
+analysis("static") nor analysis("dc") set, so the nodes that ddt alone defines
+had no DC equation. The model holds them at their start (phase 0, count 0.5)
+while the time is zero.
+
+**Model's count leaking.** The sign-off header's 1 Tohm shunt on every node
+took about 0.1 % of the count rate through the small state capacitance of the
+count node. The phase and count nodes integrate into 1 nF.
+
+**Calibration bench of the model slow in its bridges.** One adc_bridge and one
+dac_bridge for all the logic's lines cost ngspice time in the square of their
+port count, 45 s for the 40 targets. One bridge a line took it to about 20 s.
+
+**Model reading 0.13 % high.** The core runs of the fit first loaded the
+emitters with a capacitor across them only, but the bank and the varactor
+also put about 0.6 pF from each emitter to ground, which the core's
+harmonics see. The fixture adds that capacitance to ground and takes half of
+it off the differential load. Band 7 went from +0.13 % to +0.013 % (tt).
+
+**Integration error counted twice in the fit.** Block capacitances read at a
+1 ps trapezoidal step carry the +0.22 % of the rule, and the core runs carry
+it again. The fit takes it out of the block readings analytically
+(tan(x) / x with x = pi f h), which a 0.25 ps run confirmed.
+
 Rows still missed
 -----------------
 

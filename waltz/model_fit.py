@@ -55,8 +55,11 @@ GUESS_STEP_HZ = 0.36e9
 # dBc/Hz over the corners, and the model's noise is recorded only.
 PN10M_PLACEHOLDER = -120.0
 
+# "singular matrix" is left out: ngspice prints it at operating points that gmin stepping then
+# solves (at ff_hot and lowf_hot on the first run of every fit). An operating point that stays
+# unsolved ends in "simulation(s) aborted", and a missing row fails its reader.
 ERROR_PATTERN = re.compile(
-    r"^\s*(error|fatal)|timestep too small|singular matrix|simulation\(s\) aborted|no such vector",
+    r"^\s*(error|fatal)|timestep too small|simulation\(s\) aborted|no such vector",
     re.IGNORECASE | re.MULTILINE,
 )
 

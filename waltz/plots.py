@@ -6,8 +6,7 @@ from pathlib import Path
 import numpy as np
 
 from .bands import KVCO_SPAN_V, VTUNE_POINTS
-from .leeson import leeson_dbc_hz, tank_signal_power_w
-from .pnoise_post import flicker_corner, noise_factor, oscillation, tank_figures
+from .pnoise_post import leeson_at, leeson_inputs
 from .tune_post import BANDS, band_table, tune_points
 from .waveform import read_wrdata
 
@@ -74,17 +73,10 @@ def kvco_per_band(spec: Path, out: Path, run: str) -> None:
 
 def phase_noise(spec: Path, out: Path, run: str) -> None:
     corner, temperature_c = PNOISE_CORNER
-    folder = spec / "pnoise" / corner
-    tank = tank_figures(folder / "tank_z.txt")
-    factor = noise_factor(folder / "run.log")
-    v_peak, carrier = oscillation(folder / "oscillation.txt")
-    baseband = read_wrdata(folder / "baseband.txt", required=["onoise_spectrum"])
-    flicker = flicker_corner(baseband.scale, baseband["onoise_spectrum"])
-    power = tank_signal_power_w(v_peak, tank["rp_ohm"])
-
+    inputs = leeson_inputs(spec / "pnoise" / corner)
+    carrier, tank = inputs["carrier"], inputs["tank"]
     offsets = np.logspace(5, 8, 61)
-    noise = [leeson_dbc_hz(offset, carrier, tank["q"], power, factor, temperature_c + 273.15, flicker)
-             for offset in offsets]
+    noise = [leeson_at(inputs, offset, temperature_c) for offset in offsets]
     pyplot = _pyplot()
     figure, axis = pyplot.subplots(figsize=(WIDTH_IN, HEIGHT_IN))
     axis.semilogx(offsets, noise, linewidth=1.2)

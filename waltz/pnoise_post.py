@@ -79,19 +79,33 @@ def flicker_corner(freq_hz, density) -> float:
     return float(np.exp(np.interp(math.log(threshold), log_s[::-1], log_f[::-1])))
 
 
-def pnoise_figures(folder, temperature_c: float) -> dict[str, float]:
+def leeson_inputs(folder) -> dict:
+    """Tank, noise factor, oscillation, flicker corner and signal power of a pnoise bench run."""
     folder = Path(folder)
     tank = tank_figures(folder / "tank_z.txt")
-    factor = noise_factor(folder / "run.log")
     v_peak, carrier = oscillation(folder / "oscillation.txt")
     baseband = read_wrdata(folder / "baseband.txt", required=["onoise_spectrum"])
-    corner = flicker_corner(baseband.scale, baseband["onoise_spectrum"])
-    power = tank_signal_power_w(v_peak, tank["rp_ohm"])
-
-    figures = {
-        name: leeson_dbc_hz(offset, carrier, tank["q"], power, factor, temperature_c + 273.15, corner)
-        for name, offset in OFFSETS_HZ.items()
+    return {
+        "tank": tank,
+        "factor": noise_factor(folder / "run.log"),
+        "v_peak": v_peak,
+        "carrier": carrier,
+        "corner": flicker_corner(baseband.scale, baseband["onoise_spectrum"]),
+        "power": tank_signal_power_w(v_peak, tank["rp_ohm"]),
     }
+
+
+def leeson_at(inputs: dict, offset_hz: float, temperature_c: float) -> float:
+    return leeson_dbc_hz(offset_hz, inputs["carrier"], inputs["tank"]["q"], inputs["power"], inputs["factor"],
+                         temperature_c + 273.15, inputs["corner"])
+
+
+def pnoise_figures(folder, temperature_c: float) -> dict[str, float]:
+    inputs = leeson_inputs(folder)
+    tank, factor, v_peak, carrier, corner, power = (
+        inputs[key] for key in ("tank", "factor", "v_peak", "carrier", "corner", "power"))
+
+    figures = {name: leeson_at(inputs, offset, temperature_c) for name, offset in OFFSETS_HZ.items()}
     figures |= {
         "q_loaded": tank["q"],
         "q_phase_slope": tank["q_phase"],

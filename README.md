@@ -15,7 +15,10 @@ buffer (a common-emitter stage and emitter followers) drives 50 ohm per side.
 A CML divide-by-64 ripple prescaler counts the VCO, and a SystemVerilog FSM
 compares its counts with a 100 MHz reference at power-up, so the band it picks
 holds the target with the tuning voltage mid-window. Every block is a
-hand-written transistor netlist.
+hand-written transistor netlist. A Verilog-A model with the same pins,
+fitted at each corner from runs of the blocks, stands in for the transistors
+in a PLL designer's simulations, and the FSM goes through the kit's stock
+OpenROAD flow. The datasheet is `doc/datasheet.rst`.
 
 ```
  vcc 1.5 V                                        vpre 2.5 V                  vddd 1.2 V
@@ -134,7 +137,8 @@ and Verilator):
     make test
 
 Both install the Python packages they import and build the d_cosim library of
-the logic from source. `make signoff` runs the whole sign-off, and
+the logic and the model from source. `make plots` redraws the datasheet's
+plots from the runs of the last sign-off in `build/`. `make signoff` runs the whole sign-off, and
 `.ci/run` does what CI does. `make crossings` runs the short benches at ten
 crossings of the process, supply, temperature and passive ranges, outside CI
 (`doc/crossings.rst`).
@@ -146,9 +150,11 @@ crossings of the process, supply, temperature and passive ranges, outside CI
 | `cells/` | one block a file; `prescaler` and `waltz_tank` are the levels that benches include; `coils.spice` holds the lumped coils |
 | `layout/` | `draw.py` draws the core, varactor and bank from their netlists; `layout.mk` builds their GDS and the finger-merged extractions in `build/pex/` |
 | `rtl/` | `waltz_cal.sv`, its d_cosim wrapper and the make rules for the Verilator library |
+| `model/` | the Verilog-A model `waltz_vco.va`, its wrapper `waltz_tank_model` with the pins of `waltz_tank`, and the make rule that compiles it with OpenVAF |
+| `flow/` | the OpenROAD flow of `waltz_cal` (ORFS on ihp-sg13g2) and its timing at the slow and fast corners, run by `flow/run.sh` |
 | `benches/` | ngspice decks of the sign-off rows; `vco_fixture.sp` is the VCO with its loads, shared by core, tune, startup, pnoise and match; `bias` and `varbias` check the tail, buffer and gate-bias references alone; `core_alone`, `varactor_cv` and `bank_balance` check each drawn block alone |
-| `waltz/` | measurement code of the post steps (frequency, counts, band figures, Leeson estimate, safe-operating-area count) and the finger merger of the extracted netlists |
+| `waltz/` | measurement code of the post steps (frequency, counts, band figures, Leeson estimate, safe-operating-area count), the finger merger of the extracted netlists, the model's fit (`model_fit.py`), the benches of the model (`cal_model.py`, `model_agreement.py`) and the datasheet plots (`plots.py`) |
 | `tests/` | pytest, the logic testbench, test decks (`cases/`) and planted faults (`faults/`) |
 | `signoff/` | the configurations (the whole circuit, and each drawn block alone), the locked limits and the pending list |
 | `crossings/` | the configuration of the crossings run, outside CI |
-| `doc/` | design review, design failures, band plan and table, crossings, run times and the layout pictures |
+| `doc/` | the datasheet with its plots, design review, design failures, band plan and table, crossings and run times |
