@@ -211,6 +211,11 @@ it off the differential load. Band 7 went from +0.13 % to +0.013 % (tt).
 it again. The fit takes it out of the block readings analytically
 (tan(x) / x with x = pi f h), which a 0.25 ps run confirmed.
 
+**Model fit overflowing under the bank fault.** With the planted bank fault
+at ff_hot, a trial step of the C-V search threw a width's logarithm so far
+that math.exp overflowed, so the row gave no value at that corner and the
+fault could not be judged. The widths are held between 1 mV and 10 V.
+
 Rows still missed
 -----------------
 

@@ -352,9 +352,14 @@ def fit_cv(vtune, capacitance, vgh: float, vgl: float) -> dict[str, float]:
     base = float(c.min())
 
     # Widths are fitted as logarithms, the step sizes and c0 as they come, all in units of the span.
+    # A trial step of the search can throw a logarithm far out (math.exp overflowed at ff_hot
+    # under the bank fault), so the widths are held between 1 mV and 10 V.
+    def width(log_width):
+        return math.exp(min(max(log_width, math.log(1e-3)), math.log(10.0)))
+
     def unpack(x):
-        return (base + x[0] * scale, x[1] * scale, x[2], math.exp(x[3]),
-                x[4] * scale, x[5], math.exp(x[6]))
+        return (base + x[0] * scale, x[1] * scale, x[2], width(x[3]),
+                x[4] * scale, x[5], width(x[6]))
 
     def residual(x):
         return (smooth_section(v, *unpack(x)) - c) / scale
