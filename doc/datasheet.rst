@@ -23,8 +23,9 @@ Colpitts feedback, across the two emitters: a 15-unit MIM bank, switched by
 thermometer code, and an inversion-mode MOS varactor of five sections, four
 of which are parked on a fixed level in the lower bands so that the KVCO
 stays near 1 GHz/V across the range. The tail current steps up with the band
-(from 9.6 mA in band 0 to 30 mA in band 15 at tt), because the tank's loss
-grows as the bank switches in. An output buffer drives 50 ohm on each side.
+(from 9.6 mA in band 0 to 30 mA in band 15 at tt, bias bench on the
+schematic, CI run of 1b7e27d), because the tank's loss grows as the bank
+switches in. An output buffer drives 50 ohm on each side.
 
 ::
 
@@ -162,7 +163,8 @@ Band plan
 
 Band code c switches bank units 0 to c - 1 in, so band 0 is the highest and
 band 15 the lowest. Adjacent bands are about 0.39 GHz apart and each spans
-about 0.9 GHz over 0.3 to 1.2 V, so neighbours overlap by about half a span.
+about 0.9 GHz over 0.3 to 1.2 V (band table at tt), so neighbours overlap by
+about half a span.
 The trim sections are parked in groups: all four in bands 0 to 3, three in
 bands 4 to 7, two in bands 8 to 10, one in bands 11 to 13 and none in bands
 14 and 15. Each group's first band has the greatest KVCO. The band plan and
@@ -196,8 +198,8 @@ with 40 ns counts and 50 cycles (500 ns) with 80 ns counts, after about 40 ns
 of start-up.
 
 An example at tt with 40 ns counts and target 260, worked with the
-frequencies at 0.75 V of the band table (the main bench at tt picks the same
-band):
+frequencies at 0.75 V of the band table (tune bench, extracted tank, CI run
+of 29c2432; the main bench at tt picks the same band in the run of 1b7e27d):
 
 .. list-table::
    :header-rows: 1
@@ -246,7 +248,126 @@ Results.
 Results
 -------
 
-RESULTS_TABLE
+From the CI run of commit 1b7e27d (clean clone, empty HOME). Worst is the worst
+value over the five corners, at the corner named; the source says what was simulated.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - Worst
+     - Where
+     - Status
+     - Source
+   * - Calibration at every corner, hold margin of the band picked
+     - at least 0
+     - 229.51 MHz
+     - tt
+     - met
+     - extracted core, varactor and bank
+   * - Power while calibrating (tt)
+     - at most 120
+     - 82.161 mW
+     - tt
+     - met
+     - extracted core, varactor and bank
+   * - Lowest frequency reached
+     - at most 24
+     - 23.75 GHz
+     - highf_cold
+     - met
+     - extracted
+   * - Highest frequency reached
+     - at least 28
+     - 28.204 GHz
+     - lowf_hot
+     - met
+     - extracted
+   * - Least overlap of adjacent bands
+     - at least 30
+     - 49.56 %
+     - ss_cold
+     - met
+     - extracted
+   * - Least mean KVCO, 0.4 to 1.1 V
+     - at least 0.5
+     - 1.049 GHz/V
+     - highf_cold
+     - met
+     - extracted
+   * - Greatest mean KVCO, 0.4 to 1.1 V
+     - at most 1.2
+     - 1.3801 GHz/V
+     - ss_cold
+     - missed
+     - extracted
+   * - Output into 50 ohm, weaker side
+     - at least -6
+     - -5.6562 dBm
+     - lowf_hot
+     - met
+     - extracted
+   * - Phase noise at 10 MHz (Leeson estimate)
+     - at most -110
+     - -119.47 dBc/Hz
+     - lowf_hot
+     - met
+     - extracted tank, estimate
+   * - Start-up to 90 % of the final amplitude
+     - at most 3
+     - 1.3535 ns
+     - lowf_hot
+     - met
+     - extracted
+   * - Mismatch: band nearest 26 GHz holds it
+     - at least 0
+     - 280.12 MHz
+     - tt sample 10
+     - met
+     - extracted, 20 samples at tt
+   * - Model: targets landed with 80 ns counts
+     - at least 40
+     - 40 targets
+     - tt
+     - met
+     - model
+   * - Model: longest calibration
+     - at most 1000
+     - 550.12 ns
+     - tt
+     - met
+     - model
+   * - Self-check failures of the logic
+     - at most 0
+     - 0 failures
+     - tt
+     - met
+     - model and logic
+   * - Model against the extracted VCO, band centres
+     - at most 0.3
+     - 0.0894 %
+     - highf_cold
+     - met
+     - model and extracted
+   * - Routing violations of waltz_cal
+     - at most 0
+     - 0 violations
+     - tt
+     - met
+     - OpenROAD flow
+   * - Slack at the slow corner, 5 % derate
+     - at least 0
+     - 0.504 ns
+     - tt
+     - met
+     - OpenSTA
+   * - Slack at the fast corner, 5 % derate
+     - at least 0
+     - 0.183 ns
+     - tt
+     - met
+     - OpenSTA
 
 Phase noise is a Leeson estimate from the loaded Q of an AC run of the
 extracted tank, the noise factor from .noise and the signal power from a
@@ -290,7 +411,44 @@ core runs gives L and C_b, and the bank units place every band at 0.75 V.
 The model's phase noise at 10 MHz (pn10m) is a fixed -120 dBc/Hz for the
 record, not a fit, and the model adds no noise (see Open items).
 
-MODEL_FIGURES
+Model figures from the same CI run (commit 1b7e27d), each corner fitted on its own:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Targets landed (of 40)
+     - Longest calibration (ns)
+     - Self-check failures
+     - Worst band-centre error (%)
+   * - tt
+     - 40
+     - 550.1
+     - 0
+     - 0.059
+   * - ss_cold
+     - 40
+     - 550.1
+     - 0
+     - 0.075
+   * - ff_hot
+     - 40
+     - 550.1
+     - 0
+     - 0.083
+   * - lowf_hot
+     - 40
+     - 550.1
+     - 0
+     - 0.049
+   * - highf_cold
+     - 40
+     - 550.1
+     - 0
+     - 0.089
+
+The fitted parameters at every corner and the error of each band are in
+doc/model_table.rst.
 
 Layout
 ------

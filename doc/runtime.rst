@@ -66,9 +66,10 @@ Trapezoidal integration at 1 ps stays in every bench but main, which runs at
 Per bench
 ---------
 
-From the CI run of commit 29c2432 on a clean clone with an empty HOME, which ended
-SIGNOFF OPEN. The time of each run is from its deck being written to its log's
-last line, one thread on one core, with up to eight runs sharing the machine.
+From the CI run of commit 1b7e27d on a clean clone with an empty HOME. The time of a
+deck bench is from its deck being written to its log's last line, and that of a command
+bench from its command line to its log's last line, one thread a run (the flow takes
+two) with up to eight runs sharing the machine.
 
 .. list-table::
    :header-rows: 1
@@ -83,44 +84,64 @@ last line, one thread on one core, with up to eight runs sharing the machine.
      - 0.3
      - 0.1
      - ff_hot=0.1 highf_cold=0.1 lowf_hot=0.1 ss_cold=0.1 tt=0.1
+   * - cal_model
+     - 5
+     - 8.5
+     - 1.9
+     - ff_hot=1.9 highf_cold=1.6 lowf_hot=1.5 ss_cold=1.8 tt=1.7
    * - core
      - 5
-     - 0.2
+     - 0.4
      - 0.1
-     - ff_hot=0.1 highf_cold=0.0 lowf_hot=0.1 ss_cold=0.0 tt=0.0
+     - ff_hot=0.1 highf_cold=0.1 lowf_hot=0.1 ss_cold=0.1 tt=0.1
+   * - flow
+     - 1
+     - 2.1
+     - 2.1
+     - one run, no corners
+   * - logic_reset
+     - 1
+     - 0.5
+     - 0.5
+     - one run, no corners
    * - main
      - 5
-     - 119.4
-     - 33.6
-     - ff_hot=21.9 highf_cold=33.6 lowf_hot=18.9 ss_cold=24.8 tt=20.2
+     - 151.6
+     - 41.7
+     - ff_hot=27.6 highf_cold=41.7 lowf_hot=24.5 ss_cold=31.7 tt=26.1
    * - match
      - 20
-     - 11.3
-     - 0.7
-     - 20 samples at tt, 0.50 to 0.67 each
+     - 15.2
+     - 1.0
+     - 20 samples at tt, 0.62 to 0.96 each
+   * - model
+     - 5
+     - 23.6
+     - 5.4
+     - ff_hot=4.8 highf_cold=5.4 lowf_hot=3.9 ss_cold=4.8 tt=4.7
    * - pnoise
      - 5
-     - 5.1
-     - 1.2
-     - ff_hot=0.9 highf_cold=1.2 lowf_hot=1.1 ss_cold=1.2 tt=0.8
+     - 7.7
+     - 2.1
+     - ff_hot=1.3 highf_cold=1.5 lowf_hot=1.6 ss_cold=2.1 tt=1.2
    * - prescaler
      - 5
-     - 6.1
-     - 1.5
-     - ff_hot=1.5 highf_cold=1.2 lowf_hot=1.2 ss_cold=1.1 tt=1.0
+     - 7.0
+     - 1.7
+     - ff_hot=1.7 highf_cold=1.4 lowf_hot=1.4 ss_cold=1.4 tt=1.2
    * - startup
      - 5
-     - 6.5
-     - 1.4
-     - ff_hot=1.3 highf_cold=1.4 lowf_hot=1.3 ss_cold=1.3 tt=1.3
+     - 8.9
+     - 2.0
+     - ff_hot=1.8 highf_cold=2.0 lowf_hot=1.7 ss_cold=1.6 tt=1.7
    * - tune
      - 5
-     - 65.4
-     - 15.3
-     - ff_hot=13.5 highf_cold=15.3 lowf_hot=10.8 ss_cold=13.3 tt=12.5
+     - 81.8
+     - 21.0
+     - ff_hot=15.0 highf_cold=21.0 lowf_hot=15.7 ss_cold=15.8 tt=14.2
    * - varbias
      - 5
-     - 1.0
+     - 1.1
      - 0.3
      - ff_hot=0.3 highf_cold=0.1 lowf_hot=0.3 ss_cold=0.2 tt=0.2
    * - bank_balance (cap_bank)
@@ -139,26 +160,26 @@ last line, one thread on one core, with up to eight runs sharing the machine.
      - 0.0
      - ff_hot=0.0 highf_cold=0.0 lowf_hot=0.0 ss_cold=0.0 tt=0.0
    * - faults
-     - 2
-     - 1.9
-     - 1.9
-     - prescaler hold row at five corners (freeze_swapped) and the logic testbench fault; the bank's layout fault (cap_bank) took 13 s
+     - 4
+     - 10.2
+     - 5.4
+     - wall minutes of each fault's folder: bank_plate_one_side (cap_bank) 0.2; bank_unit_side_typo (waltz_tank) 5.4; freeze_swapped (waltz_tank) 4.0; wrap_rising_edge (waltz_tank) 0.5
+
 
 Budget
 ------
 
-The CI run of 29c2432 took 225.1 core-minutes by the shell's ``time`` of the
-whole of .ci/run (223.5 user and 1.6 system) and 37.1 minutes of wall time on
-8 cores. The longest single run was the main bench at highf_cold, 33.6
-minutes, inside the 40 minutes for one run. The sum is NOT inside the budget:
-it is over the two-core ceiling of 190 by about 35 core-minutes
-(``ci_two_core_budget`` in signoff/pending). On a two-core machine it would
-take about 113 minutes. The run of 55a6866, with the same cells and decks and
-the same figures, took 238.2. The CI run of b4c65bf, before the blocks were drawn and
-the gate bias given its replica loops, took 217; the failed run of 9bf10a7,
-whose main bench stopped early at highf_cold, 261 with the main bench at 134
-and tune at 76. The same decks have taken up to 20 % more or less from one
-run to the next, with the load and speed of the machine.
+The CI run of 1b7e27d took 328.5 core-minutes by the shell's ``time`` of the
+whole of .ci/run (325.9 user and 2.7 system) and 48.7 minutes of wall time
+on 8 cores. The longest single run was the main bench at highf_cold, 41.7
+minutes, over the 40 minutes allowed for one run. Neither that nor the sum
+is inside the budget: it is over the two-core ceiling of 190 by about 139
+core-minutes (``ci_two_core_budget`` in signoff/pending). The model's benches
+and the flow added about 34 of them (model 24, cal_model 8.5, flow 2), and the
+run of 29c2432, before them, took 225. The same decks have taken up to 20 %
+more or less from one run to the next, with the load of the machine: the main
+bench at highf_cold took 33.6 minutes in the run of 29c2432 and 38.9 to 41.7
+in the three runs with the model's benches beside it.
 
 Attempts on the budget, in the order made:
 

@@ -39,9 +39,11 @@ OpenROAD flow. The datasheet is `doc/datasheet.rst`.
 
 The table is the sign-off's own (`build/signoff/waltz_tank/spec/table.md`) from
 the CI run of `.ci/run` on a clean clone with an empty HOME on 2026-12-24
-(commit 29c2432, 225 core-minutes, 37.1 minutes on 8 cores), which ended
+(commit 1b7e27d, 328.5 core-minutes, 48.7 minutes on 8 cores), which ended
 SIGNOFF OPEN for the whole circuit and SIGNOFF PASS for the core, the
-varactor and the bank. Every transistor figure comes from netlists in which
+varactor and the bank. The rows marked (model) come from the Verilog-A model
+fitted at each corner from runs of the blocks, and the logic's rows from its
+OpenROAD flow. Every transistor figure comes from netlists in which
 the core, the varactor and the bank are Magic's extraction of their drawn
 layout (capacitance only, fingers merged) and every other block is its
 schematic; the sign-off's status column says "on the schematic" because those
@@ -72,15 +74,15 @@ other blocks are not drawn. The whole circuit calibrates at all five corners:
 | Amplitude reaches 90% of final within 3 ns of enable, lowest band | at most 3 | 1.3535 | ns | lowf_hot | 0.82181 | 1.3535 | met on the schematic |
 | Band-centre frequency under mismatch: in each sample the band nearest 26.0 GHz at 0.75 V holds it within 0.3 to 1.2 V | at least 0 | 280.12 | MHz | tt sample 10 | 280.12 | 407.62 | met on the schematic |
 | Tail current under mismatch: each side still gives at least -6 dBm into 50 ohm | at least -6 | -3.4857 | dBm | tt sample 11 | -3.4857 | -1.4987 | met on the schematic |
-| 80 ns counts: 40 targets from 24.5 to 27.5 GHz each land in a band that holds them within 0.3 to 1.2 V (model) | at least 40 |  | targets |  |  |  | not measured |
-| Longest of those calibrations (model) | at most 1000 |  | ns |  |  |  | not measured |
-| Failures of the self-checking bench of the logic around the model | at most 0 |  | failures |  |  |  | not measured |
-| The model's band-centre frequency against the extracted transistors, every band | at most 0.3 |  | % |  |  |  | not measured |
+| 80 ns counts: 40 targets from 24.5 to 27.5 GHz each land in a band that holds them within 0.3 to 1.2 V (model) | at least 40 | 40 | targets | tt | 40 | 40 | met on the schematic |
+| Longest of those calibrations (model) | at most 1000 | 550.12 | ns | tt | 550.12 | 550.12 | met on the schematic |
+| Failures of the self-checking bench of the logic around the model | at most 0 | 0 | failures | tt | 0 | 0 | met on the schematic |
+| The model's band-centre frequency against the extracted transistors, every band | at most 0.3 | 0.0894 | % | highf_cold | 0.0488 | 0.0894 | met on the schematic |
 | Outputs left unknown after reset in Icarus | at most 0 | 0 | outputs | tt | 0 | 0 | met |
-| Violations left after routing in the kit's stock OpenROAD flow | at most 0 |  | violations |  |  |  | not measured |
-| Period of the /64 clock that timing is closed at | at most 2 |  | ns |  |  |  | not measured |
-| Worst setup and hold slack at the slow corner with 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Worst setup and hold slack at the fast corner with 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Violations left after routing in the kit's stock OpenROAD flow | at most 0 | 0 | violations | tt | 0 | 0 | met |
+| Period of the /64 clock that timing is closed at | at most 2 | 2 | ns | tt | 2 | 2 | met |
+| Worst setup and hold slack at the slow corner with 5% derate | at least 0 | 0.504 | ns | tt | 0.504 | 0.504 | met |
+| Worst setup and hold slack at the fast corner with 5% derate | at least 0 | 0.183 | ns | tt | 0.183 | 0.183 | met |
 | Each half of every band, less half a step and one 40 ns count plus 25 MHz, so the nearest pick always holds its target | at least 0 | 52.4 | MHz | ff_hot | 52.4 | 71.45 | met on the schematic |
 | Change of the varactor's upper gate bias per volt of vcc, either sign | at most 0.05 | 0.025888 | V/V | lowf_hot | 0.0028832 | 0.025888 | met on the schematic |
 | Gate bias back within 2 mV after a 0.35 V vtune step through 1 kohm | at most 1 | 0.74883 | ns | ss_cold | 0.56545 | 0.74883 | met on the schematic |
@@ -103,9 +105,9 @@ other blocks are not drawn. The whole circuit calibrates at all five corners:
 | Division ratio at 31.6 GHz with 0.25 V per side | at least 63.9, at most 64.1 | 63.993 | ratio | ss_cold | 63.993 | 63.995 | met on the schematic |
 | Division ratio at 22.0 GHz with 0.25 V per side | at least 63.9, at most 64.1 | 63.994 | ratio | ss_cold | 63.994 | 63.995 | met on the schematic |
 
-Rows that are missed, and parts that are not built yet (the Verilog-A model,
-the logic flow, the amplitude loop), stand in `signoff/pending` with their
-figures and reasons, and so does the CI budget. The design failures met so far
+Rows that are missed, and parts that are not built yet (the amplitude loop,
+the model's noise fit), stand in `signoff/pending` with their figures and
+reasons, and so does the CI budget. The design failures met so far
 and their fixes are in `doc/design_failures.rst`, the review of the plan in
 `doc/design_review.rst`, the per-band table at the five corners (the tune
 runs of the same CI run) in `doc/band_table.rst`, and the run time of every
@@ -126,8 +128,8 @@ last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
 means that every miss is on the list in `signoff/pending`, which is printed at
 the end of every CI run.
 
-Run the typical calibration (the main bench at tt; in the CI run of 29c2432 it
-took 20 minutes of one core):
+Run the typical calibration (the main bench at tt; in the CI run of 1b7e27d it
+took 26 minutes of one core):
 
     make main
 
@@ -138,7 +140,8 @@ and Verilator):
 
 Both install the Python packages they import and build the d_cosim library of
 the logic and the model from source. `make plots` redraws the datasheet's
-plots from the runs of the last sign-off in `build/`. `make signoff` runs the whole sign-off, and
+plots, and `make model-table` the model's fitted parameters
+(`doc/model_table.rst`), from the runs of the last sign-off in `build/`. `make signoff` runs the whole sign-off, and
 `.ci/run` does what CI does. `make crossings` runs the short benches at ten
 crossings of the process, supply, temperature and passive ranges, outside CI
 (`doc/crossings.rst`).
