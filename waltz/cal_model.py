@@ -9,7 +9,8 @@ from dataclasses import dataclass, field
 from pathlib import Path
 from typing import Callable
 
-from waltz.model_fit import fit_corner, model_line
+from waltz import model_fit
+from waltz.model_fit import PARAM_NAMES, fit_corner, model_line, parked_count
 
 ROOT = Path(__file__).resolve().parent.parent
 OSDI = ROOT / "build" / "model" / "waltz_vco.osdi"
@@ -32,24 +33,12 @@ BRIDGE_DELAY_NS = 1.0
 TIME_LIMIT_NS = 1000.0
 FRZ_EDGES = TRIALS + 2
 
-# trims parked per band: trim k is parked while k < PARKED_BY_BAND[band]
-PARKED_BY_BAND = (4, 4, 4, 4, 3, 3, 3, 3, 2, 2, 2, 1, 1, 1, 0, 0)
-
 SWEEP_FIRST_HZ = 24.5e9
 SWEEP_LAST_HZ = 27.5e9
 SWEEP_TARGETS = 40
 CAL_VTUNE = 0.75
 HOLD_LOW_V = 0.3
 HOLD_HIGH_V = 1.2
-
-SECTIONS = ("main", "trim0", "trim1", "trim2", "trim3")
-SECTION_FIELDS = ("c0", "ch", "vh", "wh", "cl", "vl", "wl")
-PARAMETERS = (
-    ("lind", "cbase", "cfix")
-    + tuple(f"cunit{i}" for i in range(LAST_BAND))
-    + tuple(f"{section}_{name}" for section in SECTIONS for name in SECTION_FIELDS)
-    + ("vpark", "aout", "vout_cm", "pn10m")
-)
 
 # Steps follow the reference and div64 (2 ns and longer), never the carrier. Edge times and
 # bridge delays sit off the grid of the maximum step, as in the transistor bench: a run of
@@ -84,24 +73,11 @@ def sweep_frequencies() -> list[float]:
     return [SWEEP_FIRST_HZ + index * step for index in range(SWEEP_TARGETS)]
 
 
-def section_capacitance(params: dict, section: str, vtune: float) -> float:
-    value = {name: params[f"{section}_{name}"] for name in SECTION_FIELDS}
-    return (value["c0"]
-            + value["ch"] * 0.5 * (1 + math.tanh((value["vh"] - vtune) / value["wh"]))
-            + value["cl"] * 0.5 * (1 + math.tanh((value["vl"] - vtune) / value["wl"])))
-
-
 def model_frequency(params: dict, band: int, vtune: float) -> float:
     """Frequency in Hz of the model in a band, with the trims parked as the logic parks them."""
     if not 0 <= band <= LAST_BAND:
         raise ValueError(f"band must be 0 to {LAST_BAND}, got {band}")
-    ce = params["cfix"] + section_capacitance(params, "main", vtune)
-    ce += sum(params[f"cunit{i}"] for i in range(band))
-    for trim in range(4):
-        level = params["vpark"] if trim < PARKED_BY_BAND[band] else vtune
-        ce += section_capacitance(params, f"trim{trim}", level)
-    series = params["cbase"] * ce / (params["cbase"] + ce)
-    return 1 / (2 * math.pi * math.sqrt(params["lind"] * series))
+    return model_fit.model_frequency(params, band, vtune)
 
 
 def landed(frequency_hz: float, f_low_hz: float, f_high_hz: float) -> bool:
@@ -120,11 +96,11 @@ def nearest_bands(params: dict, target: int, long: bool) -> set[int]:
 
 
 def check_params(params: dict) -> dict[str, float]:
-    missing = [name for name in PARAMETERS if name not in params]
+    missing = [name for name in PARAM_NAMES if name not in params]
     if missing:
         raise BenchError(f"model parameters missing: {', '.join(missing)}")
     checked = {}
-    for name in PARAMETERS:
+    for name in PARAM_NAMES:
         value = params[name]
         if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
             raise BenchError(f"model parameter {name} is not a finite number: {value!r}")
@@ -380,7 +356,7 @@ class State:
 
     def lines_agree(self) -> bool:
         on = 2 ** self.band - 1
-        park = 2 ** PARKED_BY_BAND[self.band] - 1
+        park = 2 ** parked_count(self.band) - 1
         return (self.on_code == on and self.off_code == 2 ** LAST_BAND - 1 - on
                 and self.park_code == park and self.parkb_code == 15 - park)
 
