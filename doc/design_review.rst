@@ -301,6 +301,7 @@ steps and once from its own operating point.
        from a current kick and holds its first point 2 ns; the trims' park
        gates settle most bands in their first run. Extraction and the
        replica-loop gate bias then added more than these saved.
-     - doc/runtime.rst. Not met: the CI run named in
-       the README took 225 core-minutes; ``ci_two_core_budget`` stays in
-       signoff/pending with the attempts.
+     - doc/runtime.rst. Not met: the CI run named in the README (1b7e27d,
+       with the model's benches and the flow in) took 328.5 core-minutes, and
+       its longest run, the main bench at highf_cold, 41.7 minutes against
+       40; ``ci_two_core_budget`` stays in signoff/pending with the attempts.

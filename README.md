@@ -110,7 +110,9 @@ the model's noise fit), stand in `signoff/pending` with their figures and
 reasons, and so does the CI budget. The design failures met so far
 and their fixes are in `doc/design_failures.rst`, the review of the plan in
 `doc/design_review.rst`, the per-band table at the five corners (the tune
-runs of the same CI run) in `doc/band_table.rst`, and the run time of every
+runs of the CI run of 29c2432; the tune bench, its fixture, the cells and the
+layout are unchanged since, and the run of 1b7e27d gave the same coverage) in
+`doc/band_table.rst`, and the run time of every
 bench in `doc/runtime.rst`.
 
 Phase noise is a Leeson estimate (tank Q from an AC run of the extracted tank
