@@ -74,14 +74,9 @@ cres2 res2 0 3f
 cres1 res1 0 3f
 cres0 res0 0 3f
 
-* defined start of the latches, 0.4 and 0.1 V below vpre as in the main bench
-.ic v(xdut.xprescaler.xdiv1.mp)={vpre-0.4} v(xdut.xprescaler.xdiv1.mn)={vpre-0.1} v(xdut.xprescaler.xdiv1.sp)={vpre-0.4} v(xdut.xprescaler.xdiv1.sn)={vpre-0.1}
-.ic v(xdut.xprescaler.xdiv2.mp)={vpre-0.4} v(xdut.xprescaler.xdiv2.mn)={vpre-0.1} v(xdut.xprescaler.xdiv2.sp)={vpre-0.4} v(xdut.xprescaler.xdiv2.sn)={vpre-0.1}
-.ic v(xdut.xprescaler.xdiv3.mp)={vpre-0.4} v(xdut.xprescaler.xdiv3.mn)={vpre-0.1} v(xdut.xprescaler.xdiv3.sp)={vpre-0.4} v(xdut.xprescaler.xdiv3.sn)={vpre-0.1}
-.ic v(xdut.xprescaler.xdiv4.mp)={vpre-0.4} v(xdut.xprescaler.xdiv4.mn)={vpre-0.1} v(xdut.xprescaler.xdiv4.sp)={vpre-0.4} v(xdut.xprescaler.xdiv4.sn)={vpre-0.1}
-.ic v(xdut.xprescaler.xdiv5.mp)={vpre-0.4} v(xdut.xprescaler.xdiv5.mn)={vpre-0.1} v(xdut.xprescaler.xdiv5.sp)={vpre-0.4} v(xdut.xprescaler.xdiv5.sn)={vpre-0.1}
-.ic v(xdut.xprescaler.xdiv6.mp)={vpre-0.4} v(xdut.xprescaler.xdiv6.mn)={vpre-0.1} v(xdut.xprescaler.xdiv6.sp)={vpre-0.4} v(xdut.xprescaler.xdiv6.sn)={vpre-0.1}
-.ic v(xdut.bp)=1.45 v(xdut.bn)=1.35
+* The latches start from the operating point and the tank drives the chain
+* within the first ns. An .ic on their loads failed the operating point at some
+* crossings.
 
 * start kick into the tank, as in the tune bench
 itk xdut.bn xdut.bp dc 0 pulse(0 6m 20p 10p 10p 20p)

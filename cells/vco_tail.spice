@@ -48,19 +48,23 @@ xmip enb en vcc vcc sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd
 xmin enb en gnd gnd sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
 xmen b enb gnd gnd sg13_lv_nmos w=10u l=0.13u ng=2 as=2.9p ad=2.9p ps=21.2u pd=21.2u
 
-* tail: an always-on Nx=10 device at about 9.5 mA, the current of bands 0 to 3,
-* over rppd degeneration; no switch in any emitter
-xqt tail b et gnd npn13G2 Nx=10
-xrt et gnd gnd rppd w=11.5u l=1u b=0 m=3
+* tail: an always-on Nx=12 device at about 11.5 mA, the current of bands 0 to 3,
+* over rppd degeneration; no switch in any emitter. Band 3 at vtune 1.2 V sets
+* its size: at slow MOS, 85 C and low supply with wcs passives that band is
+* close to its start threshold below about 10 mA.
+xqt tail b et gnd npn13G2 Nx=12
+xrt et gnd gnd rppd w=13.8u l=1u b=0 m=3
 
-* Four segments of 6, 5.5, 4.5 and 3.5 mA (segment 3 turns on first), one for
+* Four segments of 6, 5.8, 4.8 and 1.9 mA (segment 3 turns on first), one for
 * each trim section that is not parked, so the current grows from band 0 to
-* band 15 with the tank's loss and the swing varies less across bands. A parked
-* bit opens the pmos from the tail base, and 100 kohm to the bit's complement
-* then holds the segment's base at ground. An nmos shunt there conducted
-* together with the pmos for a few ps at every park edge and pulled the tail
-* base down. While the segment runs, the resistor feeds b 1 to 4 uA from the
-* complement's high level. Nothing switches in an emitter.
+* band 15 with the tank's loss and the swing varies less across bands.
+* Segment 3 is small because the always-on device already carries most of
+* what bands 4 to 7 need. A parked bit opens the pmos from the tail base, and
+* 100 kohm to the bit's complement then holds the segment's base at ground. An
+* nmos shunt there conducted together with the pmos for a few ps at every park
+* edge and pulled the tail base down. While the segment runs, the resistor
+* feeds b 1 to 4 uA from the complement's high level. Nothing switches in an
+* emitter.
 xqs0 tail s0 es0 gnd npn13G2 Nx=6
 xrs0 es0 gnd gnd rppd w=24.1u l=1u b=0
 xps0 b park0 s0 vcc sg13_lv_pmos w=10u l=0.13u ng=2 as=2.9p ad=2.9p ps=21.2u pd=21.2u
@@ -73,8 +77,8 @@ xqs2 tail s2 es2 gnd npn13G2 Nx=5
 xrs2 es2 gnd gnd rppd w=18.1u l=1u b=0
 xps2 b park2 s2 vcc sg13_lv_pmos w=10u l=0.13u ng=2 as=2.9p ad=2.9p ps=21.2u pd=21.2u
 xrp2 s2 parkb2 gnd rppd w=0.5u l=48u b=3
-xqs3 tail s3 es3 gnd npn13G2 Nx=4
-xrs3 es3 gnd gnd rppd w=14.1u l=1u b=0
+xqs3 tail s3 es3 gnd npn13G2 Nx=2
+xrs3 es3 gnd gnd rppd w=7u l=1u b=0
 xps3 b park3 s3 vcc sg13_lv_pmos w=10u l=0.13u ng=2 as=2.9p ad=2.9p ps=21.2u pd=21.2u
 xrp3 s3 parkb3 gnd rppd w=0.5u l=48u b=3
 

@@ -23,7 +23,7 @@ Colpitts feedback, across the two emitters: a 15-unit MIM bank, switched by
 thermometer code, and an inversion-mode MOS varactor of five sections, four
 of which are parked on a fixed level in the lower bands so that the KVCO
 stays near 1 GHz/V across the range. The tail current steps up with the band
-(from 9.6 mA in band 0 to 30 mA in band 15 at tt, bias bench on the
+(from 11.5 mA in band 0 to 30 mA in band 15 at tt, bias bench on the
 schematic, CI run of 1b7e27d), because the tank's loss grows as the bank
 switches in. An output buffer drives 50 ohm on each side.
 

@@ -31,8 +31,8 @@ invisible to the differential one. The core bench counts such resonances from
 **Band 0 driven to 1 V a side.** With 22.6 mA in the core, band 0 swung about
 1 V a side and read 1.3 GHz below its small-signal resonance, because its
 tank resistance is about twice that of band 15. The tail adds a segment for
-each trim section that is not parked, from 9.6 mA at bands 0 to 3 to 29.8 mA
-at bands 14 and 15.
+each trim section that is not parked, so the current grows from bands 0 to 3
+to bands 14 and 15.
 
 **Bank off-state capacitance and the larger varactor.** Each bank unit leaves
 about half its capacitance when off, and the varactor was doubled twice for a
@@ -101,6 +101,21 @@ two sides differ by 0.29 %.
 
 Tail, buffer and prescaler
 --------------------------
+
+**Band 3 below -6 dBm at slow MOS, 85 C and low supply.** With every trim
+parked, bands 0 to 3 ran on the always-on tail device alone (9.6 mA at tt).
+At ss MOS, 85 C, 1.425 V with wcs passives and HBTs, band 3 at vtune 1.2 V
+sat close to its start threshold, settled at 0.17 V a side and gave
+-6.15 dBm from the whole circuit (-6.90 dBm with the schematic views). The
+tune bench, the only reader of the output, ran at the five sign-off corners
+alone, where the same band gave -5.66 dBm at lowf_hot. The always-on device
+went from Nx=10 to Nx=12 (11.5 mA at tt) and segment 3 from 3.8 to 1.9 mA, so
+bands 4 to 15 keep their current. Band 3 there now gives -4.39 dBm (-4.53 dBm
+on the schematic), and the crossings configuration holds it to -6 dBm
+(``output_power_band3``). The larger swing raises the varactor's gate peaks in
+bands 0 to 3 by 0.04 to 0.06 V, which puts band 0 at ss_cold (1.62 V) and
+band 3 at highf_cold (1.64 V) past the 1.6 V of the lv oxide as well
+(``soa_tune``). An amplitude loop is what removes that trade.
 
 **Tail overshoot on a supply ramp (R4-2).** The tail's gate filter sat on
 ground, so on a ramp of every rail g3 started low, the loop's output pmos

@@ -305,3 +305,21 @@ steps and once from its own operating point.
        with the model's benches and the flow in) took 328.5 core-minutes, and
        its longest run, the main bench at highf_cold, 41.7 minutes against
        40; ``ci_two_core_budget`` stays in signoff/pending with the attempts.
+
+Review of the extracted design
+------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 34 30 20
+
+   * - Case
+     - Severity
+     - Failing case
+     - Fix, or reason for none
+     - Covered by, status
+   * - R5-1
+     - serious
+     - Band 3, vtune 1.2 V, at ss MOS, 85 C, low supply: -6.2 dBm.
+     - Always-on tail device 9.6 to 11.5 mA.
+     - Crossings row ``output_power_band3``. Met: see doc/crossings.rst.

@@ -9,7 +9,7 @@ replicas through pmos followers, and a 15-unit thermometer cap_cmim bank,
 which give 16 coarse bands. The core, the varactor and the bank are drawn by
 one gdstk script (`layout/draw.py`, pictures in `doc/layout_*.png`), pass the
 kit's DRC and LVS, and every bench simulates their extraction. The tail
-current steps up with the band code, from 9.6 to 30.0 mA at tt (bias bench, in
+current steps up with the band code, from 11.5 to 30.0 mA at tt (bias bench, in
 the CI run named under Results), so that the swing varies less across bands; there is no amplitude loop yet. An output
 buffer (a common-emitter stage and emitter followers) drives 50 ohm per side.
 A CML divide-by-64 ripple prescaler counts the VCO, and a SystemVerilog FSM
