@@ -32,7 +32,7 @@ main: build
 signoff: build
 	signoff run $(CONFIG)
 
-# The short benches at the crossings of the supply, temperature and process
+# The short benches and tune at the crossings of the supply, temperature and process
 # ranges, outside CI; three runs at a time
 crossings: setup layout pex
 	signoff run crossings/waltz_tank_crossings.toml -j 3 --out build/crossings

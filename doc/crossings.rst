@@ -6,17 +6,18 @@ and HBT corners mostly together: ss_cold is slow in everything, ff_hot fast in
 everything, and lowf_hot and highf_cold pair each MOS corner with the opposite
 passives for the frequency extremes. A block can still fail where the ranges
 cross in other ways, for example slow MOS at 85 C, or typical MOS with the
-wcs MIMs and resistors. We run each block's short benches at ten such
-crossings before the corners count as closed. The long benches (main, tune,
-match) are not run there.
+wcs MIMs and resistors. We run each block's short benches, and the tune
+bench, at ten such crossings before the corners count as closed. The main
+and match benches are not run there.
 
 The configuration is ``crossings/waltz_tank_crossings.toml``. It sits outside
 ``signoff/``, so CI never runs it, and it is run with ``make crossings``::
 
     signoff run crossings/waltz_tank_crossings.toml -j 3 --out build/crossings
 
-Its benches, cells and SPICE options are those of ``signoff/waltz_tank.toml``,
-and every row carries the sign-off limit unchanged. The report is
+Its cells and SPICE options are those of ``signoff/waltz_tank.toml``, its
+benches are those of sign-off with one of its own (low_band_output), and every
+row carries the sign-off limit unchanged. The report is
 ``build/crossings/report.json``, with the table in
 ``build/crossings/spec/table.md`` and each run's deck and log under
 ``build/crossings/spec/BENCH/CORNER``. Because no pending list covers this
@@ -115,22 +116,31 @@ Rows
 
 The core bench gives core_margin, core_common_mode and core_current, the bias
 bench the tail rows, startup the start-up time and the prescaler bench its
-division ratios, hold and safe operating area. The pnoise bench is short enough
-(0.6 to 0.9 minutes a corner) to be included. The varbias bench has no row in
-sign-off, so it is given two record rows without a limit (varactor_centre,
-varactor_gate_peak); signoff runs only the benches that some row uses.
+division ratios, hold and safe operating area. The tune bench gives the
+specification's band, KVCO and output rows over every band and tuning point,
+with the project's half-span margin, gate voltages and tank swing. The
+low_band_output bench runs the whole circuit (prescaler, buffer into 50 ohm,
+flip-flop loads on the residue) in band 3 at vtune 1.2 V, the band with the
+least tail current for its tank loss, and holds its output to the
+specification's -6 dBm (output_power_band3). The pnoise bench is short enough
+to be included. The varbias bench has no row in sign-off, so it is given two
+record rows without a limit (varactor_centre, varactor_gate_peak); signoff
+runs only the benches that some row uses.
 
 Results
 -------
 
-The figures below are from the run of ``make crossings`` on 2026-12-23 at
-about 10:03 UTC, on the cells of this commit: the tail segments pulled down
-to their park complement, div64 serving as the residue's top bit, and the
-keep-alive in pre_input that the first run called for (see Misses). Every figure
-comes from the schematic netlists with estimated wire loads, and phase noise is
-a Leeson estimate from the AC tank Q, .noise and the transient amplitude, not a
-periodic noise analysis. The verdict was SIGNOFF FAIL, with 11 of 12 binding
-rows met at every crossing.
+The figures below are from the run of ``signoff run
+crossings/waltz_tank_crossings.toml -j 8 --out build/crossings`` on
+2026-12-25 at about 05:00 UTC, on the cells of commit 3310ff7, except the
+output_power_band3 row. That row comes from a second run of the
+low_band_output bench alone at each crossing (``signoff sim``, same cells),
+because the bench's first version set an .ic on the prescaler's latches that
+failed its operating point at ff_hot_low. Every figure comes from netlists in
+which the core, the varactor and the bank are their extracted layout and the
+other blocks their schematics, and phase noise is a Leeson estimate from the
+AC tank Q, .noise and the transient amplitude, not a periodic noise analysis.
+The verdict was SIGNOFF FAIL, on the misses listed below.
 
 .. list-table::
    :header-rows: 1
@@ -150,16 +160,16 @@ rows met at every crossing.
      - hbt_bcs_rc_wcs
    * - core_margin
      - at least 2
-     - 1.08
-     - 1.87
-     - 2.82
-     - 2.29
-     - 3.40
-     - 1.38
-     - 1.62
-     - 2.97
-     - 2.36
-     - 2.08
+     - 1.03
+     - 1.80
+     - 2.75
+     - 2.22
+     - 3.30
+     - 1.32
+     - 1.55
+     - 2.88
+     - 2.27
+     - 2.01
    * - core_common_mode
      - at most 0
      - 0
@@ -182,7 +192,7 @@ rows met at every crossing.
      - 27.4
      - 27.1
      - 33.4
-     - 31.4
+     - 31.5
      - 28.7
    * - tail_headroom (V)
      - at least 0.3
@@ -195,55 +205,55 @@ rows met at every crossing.
      - 0.426
      - 0.433
      - 0.408
-     - 0.451
+     - 0.452
    * - tail_loop_startup (mV)
      - -100 to 100
-     - -9.1
-     - -23.0
-     - -12.1
-     - -8.2
-     - -23.8
-     - -21.4
-     - -19.9
-     - -15.4
-     - -14.1
-     - -20.5
+     - 68.8
+     - 61.6
+     - 67.0
+     - 69.1
+     - 60.7
+     - 62.4
+     - 60.6
+     - 67.1
+     - 70.6
+     - 58.2
    * - varactor_centre (V)
      - none (record)
-     - 0.606
+     - 0.625
+     - 0.633
      - 0.631
-     - 0.624
-     - 0.614
-     - 0.635
-     - 0.617
-     - 0.626
-     - 0.624
+     - 0.631
+     - 0.639
+     - 0.633
+     - 0.632
      - 0.630
-     - 0.619
+     - 0.637
+     - 0.625
    * - varactor_gate_peak (V)
      - none (record)
-     - 1.570
-     - 1.651
-     - 1.640
-     - 1.465
-     - 1.540
-     - 1.474
-     - 1.578
-     - 1.572
+     - 1.613
+     - 1.676
+     - 1.669
+     - 1.502
+     - 1.564
+     - 1.510
+     - 1.603
+     - 1.597
+     - 1.613
      - 1.588
-     - 1.562
    * - startup (ns)
      - at most 3.0
-     - 1.31
-     - 1.12
+     - 1.35
+     - 1.15
      - 0.87
-     - 0.88
-     - 0.84
-     - 1.20
-     - 1.17
-     - 0.84
-     - 0.94
-     - 0.98
+     - 0.91
+     - 0.86
+     - 1.22
+     - 1.19
+     - 0.86
+     - 0.96
+     - 1.00
    * - prescaler_ratio_top
      - 63.9 to 64.1
      - 63.993
@@ -304,64 +314,191 @@ rows met at every crossing.
      - 0
      - 0
      - 0
+   * - band_low_edge (GHz)
+     - at most 24.0
+     - 21.89
+     - 21.84
+     - 23.86
+     - 23.78
+     - 23.70
+     - 21.78
+     - 21.83
+     - 23.76
+     - 23.60
+     - 22.00
+   * - band_high_edge (GHz)
+     - at least 28.0
+     - 28.27
+     - 28.49
+     - 29.80
+     - 29.72
+     - 29.93
+     - 28.41
+     - 28.34
+     - 29.87
+     - 29.55
+     - 28.65
+   * - band_overlap (%)
+     - at least 30
+     - 49.0
+     - 48.8
+     - 53.3
+     - 53.8
+     - 53.0
+     - 49.1
+     - 49.1
+     - 53.0
+     - 52.5
+     - 49.3
+   * - kvco_min (GHz/V)
+     - at least 0.5
+     - 1.083
+     - 1.109
+     - 1.011
+     - 1.014
+     - 1.032
+     - 1.106
+     - 1.096
+     - 1.017
+     - 1.005
+     - 1.113
+   * - kvco_max (GHz/V)
+     - at most 1.2
+     - 1.372
+     - 1.369
+     - 1.311
+     - 1.343
+     - 1.300
+     - 1.369
+     - 1.355
+     - 1.308
+     - 1.300
+     - 1.370
+   * - half_span_margin (MHz)
+     - at least 0
+     - 45.9
+     - 65.7
+     - 55.6
+     - 50.7
+     - 64.3
+     - 56.5
+     - 58.7
+     - 49.4
+     - 58.0
+     - 53.0
+   * - output_power (dBm)
+     - at least -6
+     - -4.55
+     - -3.02
+     - -2.22
+     - -1.96
+     - -1.34
+     - -3.11
+     - -3.54
+     - -1.62
+     - -2.55
+     - -2.76
+   * - soa_tune
+     - at most 0
+     - 0
+     - 10
+     - 16
+     - 0
+     - 6
+     - 0
+     - 0
+     - 8
+     - 5
+     - 2
+   * - prescaler_drive_margin (V)
+     - at least 0.354
+     - 0.239
+     - 0.351
+     - 0.490
+     - 0.463
+     - 0.549
+     - 0.304
+     - 0.326
+     - 0.518
+     - 0.470
+     - 0.363
+   * - output_power_band3 (dBm)
+     - at least -6
+     - -4.39
+     - -3.03
+     - -2.12
+     - -1.94
+     - -1.28
+     - -3.11
+     - -3.54
+     - -1.57
+     - -2.54
+     - -2.67
    * - phase_noise_10mhz (dBc/Hz)
      - at most -110
-     - -118.8
-     - -121.8
-     - -127.0
-     - -126.5
-     - -128.0
-     - -120.7
+     - -118.6
      - -121.0
-     - -127.4
-     - -124.9
-     - -123.3
+     - -125.5
+     - -125.2
+     - -126.7
+     - -120.3
+     - -120.5
+     - -126.1
+     - -124.8
+     - -122.9
    * - phase_noise_1mhz (dBc/Hz)
      - at most -95 (stretch)
-     - -92.88
-     - -95.75
-     - -103.95
-     - -104.02
-     - -104.82
-     - -94.70
-     - -94.85
-     - -104.49
-     - -100.91
-     - -99.49
+     - -91.55
+     - -94.04
+     - -102.25
+     - -102.49
+     - -103.28
+     - -93.53
+     - -93.48
+     - -102.94
+     - -100.73
+     - -98.35
 
-All 60 runs finished and printed their figures, in about 10 minutes of wall
-time with three runs at a time and about 30 core-minutes: startup about 1
-minute a corner, prescaler 1.1 to 1.7, pnoise 0.6 to 0.9, and core, bias and
-varbias a few seconds each.
+All 80 runs of the full configuration finished and printed their figures, in
+30 minutes of wall time with eight runs at a time and 185 core-minutes: tune
+11 to 22 minutes a crossing, startup, prescaler and the low_band_output bench
+1 to 2, and the other benches under half a minute each.
 
 Misses
 ------
 
-- core_margin (at least 2) misses at ss_hot_low (1.07), ff_hot_wcs (1.38),
-  tt_wcs (1.62) and ss_cold_high (1.87). All four have wcs passives and HBTs.
-  Band 15 sits at 22.2 to 22.6 GHz there, the tank loses 11.7 to 13.7 mS with
-  the core off, and the core runs at 26.0 to 27.4 mA. This is the cause already
-  listed for the sign-off row at ss_cold and lowf_hot, and ss_hot_low (1.07) is
-  below the sign-off worst (1.17 at lowf_hot). Both halves of the wcs corner
-  count: hbt_bcs_rc_wcs gives 2.08, hbt_wcs_rc_bcs 2.36 and tt_bcs 2.96. The
-  row stays open in signoff/pending with these crossings named.
-- soa_prescaler missed in the first run (on the cells of commit 1a46c03) at
-  ss_cold_high (52 warnings) and tt_wcs (12), all on the input pair of
-  pre_input at 1.600 to 1.668 V, within 0.15 ns of each release of the freeze.
-  The cause and the keep-alive that mends it are in the design failure notes;
-  this run reads 0 at every crossing.
+- output_power_band3 read -6.15 dBm at ss_hot_low before the tail's
+  always-on device was enlarged (-6.90 dBm with the schematic views). The
+  cause and the fix are in the design failure notes. It now reads -4.39 dBm
+  there (-4.53 dBm on the schematic) and at least -3.54 dBm at the other
+  crossings, and the tune bench's output over every band reads at least
+  -4.55 dBm (band 7 at ss_hot_low).
+- core_margin (at least 2) misses at ss_hot_low (1.03), ff_hot_wcs (1.32),
+  tt_wcs (1.55) and ss_cold_high (1.80), all with wcs passives and HBTs. This
+  is the cause already listed for the sign-off row at ss_cold and lowf_hot,
+  and the row stays open in signoff/pending with these crossings named.
+  Start-up meets its own row at every crossing.
+- kvco_max (at most 1.2) misses at every crossing, 1.30 to 1.37 GHz/V, as at
+  every sign-off corner (signoff/pending).
+- soa_tune misses at six crossings, each of them cold or with a bcs part (2
+  to 16 warnings), every one a varactor gate at 1.60 to 1.72 V. The row is
+  open in signoff/pending for the same cause. The larger current of bands 0 to 3 adds
+  0.04 to 0.06 V in those bands: against the cells before that change, band 0
+  to 3 read 1.57 to 1.63 V at ss_cold_bcs, 1.54 to 1.58 V at ss_cold_high and
+  1.51 to 1.56 V at tt_bcs, and now 1.62 to 1.69, 1.58 to 1.63 and 1.55 to
+  1.62 V (tune bench, bands 0 to 3).
+- prescaler_drive_margin (at least 0.354 V) misses at ss_hot_low (0.239 V),
+  ff_hot_wcs (0.304), tt_wcs (0.326) and ss_cold_high (0.351), each on band 7,
+  the last band of its park group. The prescaler still divides at 0.25 V
+  (prescaler_ratio_low_top and _bottom) at every crossing.
 - phase_noise_1mhz, a stretch row that gates nothing, misses at ss_hot_low
-  (-92.89 dBc/Hz), ff_hot_wcs (-94.70) and tt_wcs (-94.85). The pnoise bench
-  picked band 6 there, with an amplitude of 0.56 to 0.73 V and a tail flicker
-  corner of 4.9 to 5.4 MHz, against about 1.2 MHz at the crossings with bcs
-  passives.
+  (-91.55 dBc/Hz), ff_hot_wcs (-93.53), tt_wcs (-93.48) and ss_cold_high
+  (-94.04).
 
-Two figures without a limit are worth a look. The varbias bench, with 0.3 V
-of gate swing, puts the worst sg13_lv gate of the varactor at 1.651 V at
-ss_cold_high and 1.640 V at ss_cold_bcs, above the kit's 1.6 V. The tune bench
-counts such peaks in soa_tune, which was not run here. The same bench reads the
-C-V centre of the split pair at 0.606 to 0.635 V, a spread of 29 mV over the
-ten crossings. The design budgets that centre at 0.75 V within 50 mV,
-while sign-off holds the centre of each band in frequency (the tune bench's
-tuning_centre rows). Whether the bench's pair, with its tank nodes at 0.5 V,
-stands for the varactor in the core was not checked here.
+The varbias bench, with 0.3 V of gate swing, puts the worst sg13_lv gate of
+the varactor at 1.50 to 1.68 V over the ten crossings, and reads the C-V
+centre of the split pair at 0.625 to 0.639 V. The design budgets that centre
+at 0.75 V within 50 mV, while sign-off holds the centre of each band in
+frequency (the tune bench's tuning_centre rows). Whether the bench's pair,
+with its tank nodes at 0.5 V, stands for the varactor in the core was not
+checked here.

@@ -24,7 +24,7 @@ thermometer code, and an inversion-mode MOS varactor of five sections, four
 of which are parked on a fixed level in the lower bands so that the KVCO
 stays near 1 GHz/V across the range. The tail current steps up with the band
 (from 11.5 mA in band 0 to 30 mA in band 15 at tt, bias bench on the
-schematic, CI run of 1b7e27d), because the tank's loss grows as the bank
+schematic, CI run of 3310ff7), because the tank's loss grows as the bank
 switches in. An output buffer drives 50 ohm on each side.
 
 ::
@@ -199,7 +199,7 @@ of start-up.
 
 An example at tt with 40 ns counts and target 260, worked with the
 frequencies at 0.75 V of the band table (tune bench, extracted tank, CI run
-of 29c2432; the main bench at tt picks the same band in the run of 1b7e27d):
+of 3310ff7; the main bench at tt picks the same band in that run):
 
 .. list-table::
    :header-rows: 1
@@ -248,7 +248,7 @@ Results.
 Results
 -------
 
-From the CI run of commit 1b7e27d (clean clone, empty HOME). Worst is the worst
+From the CI run of commit 3310ff7 (clean clone, empty HOME). Worst is the worst
 value over the five corners, at the corner named; the source says what was simulated.
 
 .. list-table::
@@ -268,7 +268,7 @@ value over the five corners, at the corner named; the source says what was simul
      - extracted core, varactor and bank
    * - Power while calibrating (tt)
      - at most 120
-     - 82.161 mW
+     - 82.19 mW
      - tt
      - met
      - extracted core, varactor and bank
@@ -280,19 +280,19 @@ value over the five corners, at the corner named; the source says what was simul
      - extracted
    * - Highest frequency reached
      - at least 28
-     - 28.204 GHz
+     - 28.196 GHz
      - lowf_hot
      - met
      - extracted
    * - Least overlap of adjacent bands
      - at least 30
-     - 49.56 %
+     - 49.644 %
      - ss_cold
      - met
      - extracted
    * - Least mean KVCO, 0.4 to 1.1 V
      - at least 0.5
-     - 1.049 GHz/V
+     - 1.0263 GHz/V
      - highf_cold
      - met
      - extracted
@@ -304,13 +304,13 @@ value over the five corners, at the corner named; the source says what was simul
      - extracted
    * - Output into 50 ohm, weaker side
      - at least -6
-     - -5.6562 dBm
+     - -4.3598 dBm
      - lowf_hot
      - met
      - extracted
    * - Phase noise at 10 MHz (Leeson estimate)
      - at most -110
-     - -119.47 dBc/Hz
+     - -118.99 dBc/Hz
      - lowf_hot
      - met
      - extracted tank, estimate
@@ -322,7 +322,7 @@ value over the five corners, at the corner named; the source says what was simul
      - extracted
    * - Mismatch: band nearest 26 GHz holds it
      - at least 0
-     - 280.12 MHz
+     - 280.02 MHz
      - tt sample 10
      - met
      - extracted, 20 samples at tt
@@ -346,7 +346,7 @@ value over the five corners, at the corner named; the source says what was simul
      - model and logic
    * - Model against the extracted VCO, band centres
      - at most 0.3
-     - 0.0894 %
+     - 0.0882 %
      - highf_cold
      - met
      - model and extracted
@@ -368,6 +368,14 @@ value over the five corners, at the corner named; the source says what was simul
      - tt
      - met
      - OpenSTA
+
+The output also holds inside the operating conditions away from the five
+corners. At the crossings run (doc/crossings.rst, extracted core, varactor
+and bank, cells of 3310ff7) the weakest point is slow MOS at 85 C and low
+supply with worst-case passives: -4.55 dBm per side over every band and
+tuning point (band 7), and -4.39 dBm from the whole circuit with its
+prescaler in band 3 at vtune 1.2 V (-4.53 dBm with every block on its
+schematic).
 
 Phase noise is a Leeson estimate from the loaded Q of an AC run of the
 extracted tank, the noise factor from .noise and the signal power from a
@@ -411,7 +419,7 @@ core runs gives L and C_b, and the bank units place every band at 0.75 V.
 The model's phase noise at 10 MHz (pn10m) is a fixed -120 dBc/Hz for the
 record, not a fit, and the model adds no noise (see Open items).
 
-Model figures from the same CI run (commit 1b7e27d), each corner fitted on its own:
+Model figures from the same CI run (commit 3310ff7), each corner fitted on its own:
 
 .. list-table::
    :header-rows: 1
@@ -425,7 +433,7 @@ Model figures from the same CI run (commit 1b7e27d), each corner fitted on its o
      - 40
      - 550.1
      - 0
-     - 0.059
+     - 0.060
    * - ss_cold
      - 40
      - 550.1
@@ -435,7 +443,7 @@ Model figures from the same CI run (commit 1b7e27d), each corner fitted on its o
      - 40
      - 550.1
      - 0
-     - 0.083
+     - 0.079
    * - lowf_hot
      - 40
      - 550.1
@@ -445,7 +453,7 @@ Model figures from the same CI run (commit 1b7e27d), each corner fitted on its o
      - 40
      - 550.1
      - 0
-     - 0.089
+     - 0.088
 
 The fitted parameters at every corner and the error of each band are in
 doc/model_table.rst.
@@ -477,12 +485,12 @@ attempts on it.
   group, against at most 1.2) is missed at every corner. A smaller varactor
   meets it but leaves the bands too narrow to hold their half-span margins.
 - The core's net negative conductance over the tank's loss (the project's
-  own row, at least 2) falls to 1.12 at lowf_hot and 1.48 at ss_cold.
-- In the bands with the largest swing the varactor's gates reach 1.60 to
-  1.72 V, past the 1.6 V of the lv oxide, at highf_cold, ss_cold and tt.
-- At the worst-case corners the tank swing of the last band of a park group
-  falls to 0.19 V a side, below the 0.354 V that the project asks for the
-  prescaler's drive, although the prescaler still divides at 0.25 V.
+  own row, at least 2) falls to 1.13 at lowf_hot and 1.48 at ss_cold.
+- In the bands with the largest swing the varactor's gates reach 1.61 to
+  1.74 V, past the 1.6 V of the lv oxide, at highf_cold, ss_cold and tt.
+- At the worst-case corners the tank swing of band 7, the last band of its
+  park group, falls to 0.26 V a side, below the 0.354 V that the project asks
+  for the prescaler's drive, although the prescaler still divides at 0.25 V.
 - There is no amplitude loop yet, so the swing follows the band and corner.
 - The model's phase-noise parameter is a fixed -120 dBc/Hz, not a fit from a
   .noise run of the blocks, and the model adds no noise.

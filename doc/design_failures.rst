@@ -115,7 +115,12 @@ on the schematic), and the crossings configuration holds it to -6 dBm
 (``output_power_band3``). The larger swing raises the varactor's gate peaks in
 bands 0 to 3 by 0.04 to 0.06 V, which puts band 0 at ss_cold (1.62 V) and
 band 3 at highf_cold (1.64 V) past the 1.6 V of the lv oxide as well
-(``soa_tune``). An amplitude loop is what removes that trade.
+(``soa_tune``). An amplitude loop is what removes that trade. The phase-noise
+estimate in bands 5 and 7 reads 0.2 to 0.6 dB worse, although the tail node's
+noise is 1 to 2 % lower at every frequency (pnoise bench, lowf_hot, before
+and after). Between 1 and 10 MHz that spectrum lies close to the square root
+of 2 times its floor, so the flicker corner that the estimate takes moved from
+6.5 to 8.5 MHz on that small change.
 
 **Tail overshoot on a supply ramp (R4-2).** The tail's gate filter sat on
 ground, so on a ramp of every rail g3 started low, the loop's output pmos

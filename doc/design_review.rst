@@ -186,7 +186,7 @@ five corners, schematic) named in the README.
        gate capacitance, gate bias below 1.35 V; bank off nodes at vddd/2.
      - Project rows ``soa_tune`` and ``soa_prescaler``: ngspice's own npn
        warnings plus the benches' measures of every lv gate. soa_prescaler met;
-       soa_tune open (varactor gates up to 1.99 V at highf_cold, pending). A
+       soa_tune open (varactor gates up to 1.74 V at highf_cold, pending). A
        band that the tune bench runs twice now counts once.
    * - R3-7
      - moderate
@@ -212,7 +212,7 @@ five corners, schematic) named in the README.
      - Also driven at 0.25 V a side at 22.0 and 31.6 GHz; tune gates the
        smallest tank swing at 3 dB above that.
      - Project rows ``prescaler_ratio_low_top``, ``prescaler_ratio_low_bottom``,
-       ``prescaler_drive_margin``. Ratios met; drive margin open (0.19 V at
+       ``prescaler_drive_margin``. Ratios met; drive margin open (0.26 V at
        lowf_hot, pending).
    * - R3-10
      - serious
@@ -301,10 +301,11 @@ steps and once from its own operating point.
        from a current kick and holds its first point 2 ns; the trims' park
        gates settle most bands in their first run. Extraction and the
        replica-loop gate bias then added more than these saved.
-     - doc/runtime.rst. Not met: the CI run named in the README (1b7e27d,
-       with the model's benches and the flow in) took 328.5 core-minutes, and
-       its longest run, the main bench at highf_cold, 41.7 minutes against
-       40; ``ci_two_core_budget`` stays in signoff/pending with the attempts.
+     - doc/runtime.rst. Not met: the CI run named in the README (3310ff7,
+       with the model's benches and the flow in) took 277.6 core-minutes
+       against 190; its longest run, the main bench at highf_cold, took 35.1
+       minutes against 40. ``ci_two_core_budget`` stays in signoff/pending
+       with the attempts.
 
 Review of the extracted design
 ------------------------------
@@ -320,6 +321,6 @@ Review of the extracted design
      - Covered by, status
    * - R5-1
      - serious
-     - Band 3, vtune 1.2 V, at ss MOS, 85 C, low supply: -6.2 dBm.
-     - Always-on tail device 9.6 to 11.5 mA.
-     - Crossings row ``output_power_band3``. Met: see doc/crossings.rst.
+     - Band 3, vtune 1.2 V, at ss MOS, 85 C, low supply: -6.15 dBm.
+     - Always-on tail device from 9.6 to 11.5 mA.
+     - Crossings row ``output_power_band3``, met (-4.39 dBm).

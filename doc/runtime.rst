@@ -66,7 +66,7 @@ Trapezoidal integration at 1 ps stays in every bench but main, which runs at
 Per bench
 ---------
 
-From the CI run of commit 1b7e27d on a clean clone with an empty HOME. The time of a
+From the CI run of commit 3310ff7 on a clean clone with an empty HOME. The time of a
 deck bench is from its deck being written to its log's last line, and that of a command
 bench from its command line to its log's last line, one thread a run (the flow takes
 two) with up to eight runs sharing the machine.
@@ -86,59 +86,59 @@ two) with up to eight runs sharing the machine.
      - ff_hot=0.1 highf_cold=0.1 lowf_hot=0.1 ss_cold=0.1 tt=0.1
    * - cal_model
      - 5
-     - 8.5
-     - 1.9
-     - ff_hot=1.9 highf_cold=1.6 lowf_hot=1.5 ss_cold=1.8 tt=1.7
+     - 7.4
+     - 1.7
+     - ff_hot=1.7 highf_cold=1.5 lowf_hot=1.4 ss_cold=1.4 tt=1.5
    * - core
      - 5
-     - 0.4
+     - 0.2
      - 0.1
-     - ff_hot=0.1 highf_cold=0.1 lowf_hot=0.1 ss_cold=0.1 tt=0.1
+     - ff_hot=0.1 highf_cold=0.0 lowf_hot=0.1 ss_cold=0.0 tt=0.0
    * - flow
      - 1
-     - 2.1
-     - 2.1
+     - 2.0
+     - 2.0
      - one run, no corners
    * - logic_reset
      - 1
-     - 0.5
-     - 0.5
+     - 0.4
+     - 0.4
      - one run, no corners
    * - main
      - 5
-     - 151.6
-     - 41.7
-     - ff_hot=27.6 highf_cold=41.7 lowf_hot=24.5 ss_cold=31.7 tt=26.1
+     - 125.5
+     - 35.1
+     - ff_hot=23.2 highf_cold=35.1 lowf_hot=20.2 ss_cold=25.5 tt=21.4
    * - match
      - 20
-     - 15.2
-     - 1.0
-     - 20 samples at tt, 0.62 to 0.96 each
+     - 13.4
+     - 0.9
+     - 20 samples at tt, 0.56 to 0.88 each
    * - model
      - 5
-     - 23.6
-     - 5.4
-     - ff_hot=4.8 highf_cold=5.4 lowf_hot=3.9 ss_cold=4.8 tt=4.7
+     - 22.2
+     - 5.2
+     - ff_hot=4.7 highf_cold=5.2 lowf_hot=3.7 ss_cold=4.5 tt=4.1
    * - pnoise
      - 5
-     - 7.7
-     - 2.1
-     - ff_hot=1.3 highf_cold=1.5 lowf_hot=1.6 ss_cold=2.1 tt=1.2
+     - 6.0
+     - 1.5
+     - ff_hot=1.0 highf_cold=1.5 lowf_hot=1.2 ss_cold=1.5 tt=0.8
    * - prescaler
      - 5
-     - 7.0
+     - 6.7
      - 1.7
-     - ff_hot=1.7 highf_cold=1.4 lowf_hot=1.4 ss_cold=1.4 tt=1.2
+     - ff_hot=1.7 highf_cold=1.4 lowf_hot=1.2 ss_cold=1.2 tt=1.2
    * - startup
      - 5
-     - 8.9
-     - 2.0
-     - ff_hot=1.8 highf_cold=2.0 lowf_hot=1.7 ss_cold=1.6 tt=1.7
+     - 7.9
+     - 1.8
+     - ff_hot=1.5 highf_cold=1.8 lowf_hot=1.5 ss_cold=1.4 tt=1.6
    * - tune
      - 5
-     - 81.8
-     - 21.0
-     - ff_hot=15.0 highf_cold=21.0 lowf_hot=15.7 ss_cold=15.8 tt=14.2
+     - 67.5
+     - 17.4
+     - ff_hot=12.6 highf_cold=17.4 lowf_hot=12.0 ss_cold=13.4 tt=12.0
    * - varbias
      - 5
      - 1.1
@@ -161,25 +161,24 @@ two) with up to eight runs sharing the machine.
      - ff_hot=0.0 highf_cold=0.0 lowf_hot=0.0 ss_cold=0.0 tt=0.0
    * - faults
      - 4
-     - 10.2
-     - 5.4
-     - wall minutes of each fault's folder: bank_plate_one_side (cap_bank) 0.2; bank_unit_side_typo (waltz_tank) 5.4; freeze_swapped (waltz_tank) 4.0; wrap_rising_edge (waltz_tank) 0.5
+     - 8.5
+     - 4.7
+     - wall minutes of each fault's folder: bank_plate_one_side (cap_bank) 0.2; bank_unit_side_typo (waltz_tank) 4.7; freeze_swapped (waltz_tank) 3.2; wrap_rising_edge (waltz_tank) 0.4
 
 
 Budget
 ------
 
-The CI run of 1b7e27d took 328.5 core-minutes by the shell's ``time`` of the
-whole of .ci/run (325.9 user and 2.7 system) and 48.7 minutes of wall time
-on 8 cores. The longest single run was the main bench at highf_cold, 41.7
-minutes, over the 40 minutes allowed for one run. Neither that nor the sum
-is inside the budget: it is over the two-core ceiling of 190 by about 139
-core-minutes (``ci_two_core_budget`` in signoff/pending). The model's benches
-and the flow added about 34 of them (model 24, cal_model 8.5, flow 2), and the
-run of 29c2432, before them, took 225. The same decks have taken up to 20 %
-more or less from one run to the next, with the load of the machine: the main
-bench at highf_cold took 33.6 minutes in the run of 29c2432 and 38.9 to 41.7
-in the three runs with the model's benches beside it.
+The CI run of 3310ff7 took 277.6 core-minutes by the shell's ``time`` of the
+whole of .ci/run (275.2 user and 2.3 system) and 41.5 minutes of wall time
+on 8 cores. The longest single run was the main bench at highf_cold, 35.1
+minutes, inside the 40 minutes allowed for one run. The sum is not inside the
+budget: it is over the two-core ceiling of 190 by about 88 core-minutes
+(``ci_two_core_budget`` in signoff/pending). The model's benches and the flow
+take about 32 of them (model 22, cal_model 7.4, flow 2). The same decks have
+taken up to 20 % more or less from one run to the next, with the load of the
+machine: the run of 1b7e27d, on the same benches and nearly the same cells,
+took 328.5 core-minutes, and its main bench at highf_cold 41.7 minutes.
 
 Attempts on the budget, in the order made:
 
