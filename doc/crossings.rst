@@ -136,7 +136,8 @@ crossings/waltz_tank_crossings.toml -j 8 --out build/crossings`` on
 output_power_band3 row. That row comes from a second run of the
 low_band_output bench alone at each crossing (``signoff sim``, same cells),
 because the bench's first version set an .ic on the prescaler's latches that
-failed its operating point at ff_hot_low. Every figure comes from netlists in
+failed its operating point at ff_hot_low. The schematic figure of ss_hot_low
+quoted below is a run of the same bench with ``--schematic``. Every figure comes from netlists in
 which the core, the varactor and the bank are their extracted layout and the
 other blocks their schematics, and phase noise is a Leeson estimate from the
 AC tank Q, .noise and the transient amplitude, not a periodic noise analysis.
@@ -470,7 +471,7 @@ Misses
 - output_power_band3 read -6.15 dBm at ss_hot_low before the tail's
   always-on device was enlarged (-6.90 dBm with the schematic views). The
   cause and the fix are in the design failure notes. It now reads -4.39 dBm
-  there (-4.53 dBm on the schematic) and at least -3.54 dBm at the other
+  there (-4.54 dBm on the schematic) and at least -3.54 dBm at the other
   crossings, and the tune bench's output over every band reads at least
   -4.55 dBm (band 7 at ss_hot_low).
 - core_margin (at least 2) misses at ss_hot_low (1.03), ff_hot_wcs (1.32),

@@ -374,7 +374,7 @@ corners. At the crossings run (doc/crossings.rst, extracted core, varactor
 and bank, cells of 3310ff7) the weakest point is slow MOS at 85 C and low
 supply with worst-case passives: -4.55 dBm per side over every band and
 tuning point (band 7), and -4.39 dBm from the whole circuit with its
-prescaler in band 3 at vtune 1.2 V (-4.53 dBm with every block on its
+prescaler in band 3 at vtune 1.2 V (-4.54 dBm with every block on its
 schematic).
 
 Phase noise is a Leeson estimate from the loaded Q of an AC run of the

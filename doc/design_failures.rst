@@ -110,7 +110,7 @@ sat close to its start threshold, settled at 0.17 V a side and gave
 tune bench, the only reader of the output, ran at the five sign-off corners
 alone, where the same band gave -5.66 dBm at lowf_hot. The always-on device
 went from Nx=10 to Nx=12 (11.5 mA at tt) and segment 3 from 3.8 to 1.9 mA, so
-bands 4 to 15 keep their current. Band 3 there now gives -4.39 dBm (-4.53 dBm
+bands 4 to 15 keep their current. Band 3 there now gives -4.39 dBm (-4.54 dBm
 on the schematic), and the crossings configuration holds it to -6 dBm
 (``output_power_band3``). The larger swing raises the varactor's gate peaks in
 bands 0 to 3 by 0.04 to 0.06 V, which puts band 0 at ss_cold (1.62 V) and
