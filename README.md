@@ -106,8 +106,8 @@ other blocks are not drawn. The whole circuit calibrates at all five corners:
 | Division ratio at 22.0 GHz with 0.25 V per side | at least 63.9, at most 64.1 | 63.994 | ratio | ss_cold | 63.994 | 63.995 | met on the schematic |
 
 The output row also holds at the crossings of the specification's ranges
-outside the sign-off corners (`make crossings`, doc/crossings.rst, extracted
-core, varactor and bank): the tune bench reads at least -4.55 dBm over every
+outside the sign-off corners (the crossings run on the cells of 3310ff7,
+doc/crossings.rst, extracted core, varactor and bank): the tune bench reads at least -4.55 dBm over every
 band and tuning point, the weakest at slow MOS, 85 C and low supply (band 7),
 and the whole circuit with its prescaler gives -4.39 dBm per side in band 3 at
 vtune 1.2 V there.
