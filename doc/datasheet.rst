@@ -24,7 +24,7 @@ thermometer code, and an inversion-mode MOS varactor of five sections, four
 of which are parked on a fixed level in the lower bands so that the KVCO
 stays near 1 GHz/V across the range. The tail current steps up with the band
 (from 11.5 mA in band 0 to 30 mA in band 15 at tt, bias bench on the
-schematic, CI run of 3310ff7), because the tank's loss grows as the bank
+schematic, CI run of 173910f), because the tank's loss grows as the bank
 switches in. An output buffer drives 50 ohm on each side.
 
 ::
@@ -199,7 +199,7 @@ of start-up.
 
 An example at tt with 40 ns counts and target 260, worked with the
 frequencies at 0.75 V of the band table (tune bench, extracted tank, CI run
-of 3310ff7; the main bench at tt picks the same band in that run):
+of 173910f; the main bench at tt picks the same band in that run):
 
 .. list-table::
    :header-rows: 1
@@ -248,7 +248,7 @@ Results.
 Results
 -------
 
-From the CI run of commit 3310ff7 (clean clone, empty HOME). Worst is the worst
+From the CI run of commit 173910f (clean clone, empty HOME). Worst is the worst
 value over the five corners, at the corner named; the source says what was simulated.
 
 .. list-table::
@@ -419,7 +419,7 @@ core runs gives L and C_b, and the bank units place every band at 0.75 V.
 The model's phase noise at 10 MHz (pn10m) is a fixed -120 dBc/Hz for the
 record, not a fit, and the model adds no noise (see Open items).
 
-Model figures from the same CI run (commit 3310ff7), each corner fitted on its own:
+Model figures from the same CI run (commit 173910f), each corner fitted on its own:
 
 .. list-table::
    :header-rows: 1

@@ -102,25 +102,17 @@ two sides differ by 0.29 %.
 Tail, buffer and prescaler
 --------------------------
 
-**Band 3 below -6 dBm at slow MOS, 85 C and low supply.** With every trim
-parked, bands 0 to 3 ran on the always-on tail device alone (9.6 mA at tt).
-At ss MOS, 85 C, 1.425 V with wcs passives and HBTs, band 3 at vtune 1.2 V
-sat close to its start threshold, settled at 0.17 V a side and gave
--6.15 dBm from the whole circuit (-6.90 dBm with the schematic views). The
-tune bench, the only reader of the output, ran at the five sign-off corners
-alone, where the same band gave -5.66 dBm at lowf_hot. The always-on device
-went from Nx=10 to Nx=12 (11.5 mA at tt) and segment 3 from 3.8 to 1.9 mA, so
-bands 4 to 15 keep their current. Band 3 there now gives -4.39 dBm (-4.54 dBm
-on the schematic), and the crossings configuration holds it to -6 dBm
-(``output_power_band3``). The larger swing raises the varactor's gate peaks in
-bands 0 to 3 by 0.04 to 0.06 V, which puts band 0 at ss_cold (1.62 V) and
-band 3 at highf_cold (1.64 V) past the 1.6 V of the lv oxide as well
-(``soa_tune``). An amplitude loop is what removes that trade. The phase-noise
-estimate in bands 5 and 7 reads 0.2 to 0.6 dB worse, although the tail node's
-noise is 1 to 2 % lower at every frequency (pnoise bench, lowf_hot, before
-and after). Between 1 and 10 MHz that spectrum lies close to the square root
-of 2 times its floor, so the flicker corner that the estimate takes moved from
-6.5 to 8.5 MHz on that small change.
+**Band 3 below -6 dBm at slow MOS, 85 C and low supply.** Band 3 at vtune
+1.2 V gave -6.15 dBm from the whole circuit (-6.90 dBm on the schematic) at
+ss MOS, 85 C and 1.425 V with wcs passives, a crossing the tune bench never
+ran. With every trim parked it ran on the always-on tail device alone
+(9.6 mA at tt) and sat near its start threshold. The always-on device went
+from Nx=10 to Nx=12 (11.5 mA) and segment 3 from 3.8 to 1.9 mA, so bands 4 to
+15 keep their current, and band 3 there now gives -4.39 dBm (-4.54 dBm on the
+schematic). The cost is 0.04 to 0.06 V more on the varactor gates of bands 0
+to 3 (``soa_tune``). The phase-noise estimate of bands 5 and 7 reads 0.2 to
+0.6 dB worse with a tail noise 1 to 2 % lower, because its flicker corner
+sits on a flat stretch of the spectrum and moved from 6.5 to 8.5 MHz.
 
 **Tail overshoot on a supply ramp (R4-2).** The tail's gate filter sat on
 ground, so on a ramp of every rail g3 started low, the loop's output pmos

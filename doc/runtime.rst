@@ -66,7 +66,7 @@ Trapezoidal integration at 1 ps stays in every bench but main, which runs at
 Per bench
 ---------
 
-From the CI run of commit 3310ff7 on a clean clone with an empty HOME. The time of a
+From the CI run of commit 173910f on a clean clone with an empty HOME. The time of a
 deck bench is from its deck being written to its log's last line, and that of a command
 bench from its command line to its log's last line, one thread a run (the flow takes
 two) with up to eight runs sharing the machine.
@@ -87,71 +87,71 @@ two) with up to eight runs sharing the machine.
    * - cal_model
      - 5
      - 7.4
-     - 1.7
-     - ff_hot=1.7 highf_cold=1.5 lowf_hot=1.4 ss_cold=1.4 tt=1.5
+     - 1.6
+     - ff_hot=1.6 highf_cold=1.6 lowf_hot=1.3 ss_cold=1.5 tt=1.5
    * - core
      - 5
-     - 0.2
+     - 0.3
      - 0.1
      - ff_hot=0.1 highf_cold=0.0 lowf_hot=0.1 ss_cold=0.0 tt=0.0
    * - flow
      - 1
-     - 2.0
-     - 2.0
+     - 1.9
+     - 1.9
      - one run, no corners
    * - logic_reset
      - 1
-     - 0.4
-     - 0.4
+     - 0.5
+     - 0.5
      - one run, no corners
    * - main
      - 5
-     - 125.5
-     - 35.1
-     - ff_hot=23.2 highf_cold=35.1 lowf_hot=20.2 ss_cold=25.5 tt=21.4
+     - 126.1
+     - 35.0
+     - ff_hot=22.5 highf_cold=35.0 lowf_hot=21.0 ss_cold=25.6 tt=22.1
    * - match
      - 20
-     - 13.4
-     - 0.9
-     - 20 samples at tt, 0.56 to 0.88 each
+     - 12.7
+     - 0.8
+     - 20 samples at tt, 0.55 to 0.82 each
    * - model
      - 5
-     - 22.2
-     - 5.2
-     - ff_hot=4.7 highf_cold=5.2 lowf_hot=3.7 ss_cold=4.5 tt=4.1
+     - 23.0
+     - 5.1
+     - ff_hot=4.9 highf_cold=5.1 lowf_hot=3.8 ss_cold=4.6 tt=4.5
    * - pnoise
      - 5
-     - 6.0
-     - 1.5
-     - ff_hot=1.0 highf_cold=1.5 lowf_hot=1.2 ss_cold=1.5 tt=0.8
+     - 5.9
+     - 1.4
+     - ff_hot=1.0 highf_cold=1.4 lowf_hot=1.2 ss_cold=1.3 tt=1.0
    * - prescaler
      - 5
-     - 6.7
-     - 1.7
-     - ff_hot=1.7 highf_cold=1.4 lowf_hot=1.2 ss_cold=1.2 tt=1.2
+     - 7.1
+     - 1.8
+     - ff_hot=1.8 highf_cold=1.4 lowf_hot=1.4 ss_cold=1.4 tt=1.2
    * - startup
      - 5
-     - 7.9
-     - 1.8
-     - ff_hot=1.5 highf_cold=1.8 lowf_hot=1.5 ss_cold=1.4 tt=1.6
+     - 7.2
+     - 1.6
+     - ff_hot=1.4 highf_cold=1.6 lowf_hot=1.4 ss_cold=1.3 tt=1.6
    * - tune
      - 5
-     - 67.5
-     - 17.4
-     - ff_hot=12.6 highf_cold=17.4 lowf_hot=12.0 ss_cold=13.4 tt=12.0
+     - 68.9
+     - 17.8
+     - ff_hot=12.9 highf_cold=17.8 lowf_hot=11.8 ss_cold=14.1 tt=12.3
    * - varbias
      - 5
-     - 1.1
-     - 0.3
-     - ff_hot=0.3 highf_cold=0.1 lowf_hot=0.3 ss_cold=0.2 tt=0.2
+     - 1.2
+     - 0.4
+     - ff_hot=0.4 highf_cold=0.1 lowf_hot=0.3 ss_cold=0.2 tt=0.2
    * - bank_balance (cap_bank)
      - 5
-     - 0.2
+     - 0.1
      - 0.0
      - ff_hot=0.0 highf_cold=0.0 lowf_hot=0.0 ss_cold=0.0 tt=0.0
    * - varactor_cv (varactor)
      - 5
-     - 0.1
+     - 0.0
      - 0.0
      - ff_hot=0.0 highf_cold=0.0 lowf_hot=0.0 ss_cold=0.0 tt=0.0
    * - core_alone (vco_core)
@@ -161,24 +161,26 @@ two) with up to eight runs sharing the machine.
      - ff_hot=0.0 highf_cold=0.0 lowf_hot=0.0 ss_cold=0.0 tt=0.0
    * - faults
      - 4
-     - 8.5
-     - 4.7
-     - wall minutes of each fault's folder: bank_plate_one_side (cap_bank) 0.2; bank_unit_side_typo (waltz_tank) 4.7; freeze_swapped (waltz_tank) 3.2; wrap_rising_edge (waltz_tank) 0.4
+     - 8.6
+     - 4.6
+     - wall minutes of each fault's folder: bank_plate_one_side (cap_bank) 0.2; bank_unit_side_typo (waltz_tank) 4.6; freeze_swapped (waltz_tank) 3.3; wrap_rising_edge (waltz_tank) 0.5
 
 
 Budget
 ------
 
-The CI run of 3310ff7 took 277.6 core-minutes by the shell's ``time`` of the
-whole of .ci/run (275.2 user and 2.3 system) and 41.5 minutes of wall time
-on 8 cores. The longest single run was the main bench at highf_cold, 35.1
+The CI run of 173910f took 279.2 core-minutes by the shell's ``time`` of the
+whole of .ci/run (276.8 user and 2.4 system) and 40.9 minutes of wall time
+on 8 cores. The longest single run was the main bench at highf_cold, 35.0
 minutes, inside the 40 minutes allowed for one run. The sum is not inside the
-budget: it is over the two-core ceiling of 190 by about 88 core-minutes
+budget: it is over the two-core ceiling of 190 by about 89 core-minutes
 (``ci_two_core_budget`` in signoff/pending). The model's benches and the flow
-take about 32 of them (model 22, cal_model 7.4, flow 2). The same decks have
-taken up to 20 % more or less from one run to the next, with the load of the
-machine: the run of 1b7e27d, on the same benches and nearly the same cells,
-took 328.5 core-minutes, and its main bench at highf_cold 41.7 minutes.
+take about 32 of them (model 23, cal_model 7.4, flow 2). The run of 3310ff7,
+on the same cells, gave the same figures in 277.6 core-minutes. The same
+decks have taken up to 20 % more or less from one run to the next, with the
+load of the machine: the run of 1b7e27d, on the same benches and nearly the
+same cells, took 328.5 core-minutes, and its main bench at highf_cold 41.7
+minutes.
 
 Attempts on the budget, in the order made:
 

@@ -39,7 +39,7 @@ OpenROAD flow. The datasheet is `doc/datasheet.rst`.
 
 The table is the sign-off's own (`build/signoff/waltz_tank/spec/table.md`) from
 the CI run of `.ci/run` on a clean clone with an empty HOME on 2026-12-25
-(commit 3310ff7, 277.6 core-minutes, 41.5 minutes on 8 cores), which ended
+(commit 173910f, 279.2 core-minutes, 40.9 minutes on 8 cores), which ended
 SIGNOFF OPEN for the whole circuit and SIGNOFF PASS for the core, the
 varactor and the bank. The rows marked (model) come from the Verilog-A model
 fitted at each corner from runs of the blocks, and the logic's rows from its
@@ -135,8 +135,8 @@ last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
 means that every miss is on the list in `signoff/pending`, which is printed at
 the end of every CI run.
 
-Run the typical calibration (the main bench at tt; in the CI run of 3310ff7 it
-took 21 minutes of one core):
+Run the typical calibration (the main bench at tt; in the CI run of 173910f it
+took 22 minutes of one core):
 
     make main
 
