@@ -241,7 +241,9 @@ of 173910f; the main bench at tt picks the same band in that run):
      - 260 is nearer 260 than 257
 
 Band 7 then holds 26.0 GHz between 0.3 and 1.2 V with the margin given under
-Results.
+Results. The main bench integrates at a 2 ps step, which reads the VCO about
+1 % low, so these band edges and margins are those of that simulated VCO. The
+band table's edges are closer to the circuit's.
 
 .. image:: plot_calibration.png
 
@@ -250,6 +252,10 @@ Results
 
 From the CI run of commit 173910f (clean clone, empty HOME). Worst is the worst
 value over the five corners, at the corner named; the source says what was simulated.
+The calibration's hold margin comes from the main bench. The main bench
+integrates at a 2 ps step, which reads the VCO about 1 % low, so these band
+edges and margins are those of that simulated VCO. The band table's edges are
+closer to the circuit's.
 
 .. list-table::
    :header-rows: 1
@@ -314,7 +320,7 @@ value over the five corners, at the corner named; the source says what was simul
      - lowf_hot
      - met
      - extracted tank, estimate
-   * - Start-up to 90 % of the final amplitude
+   * - Start-up to 90 % of the final amplitude, band 15 (lowest)
      - at most 3
      - 1.3535 ns
      - lowf_hot
@@ -344,7 +350,8 @@ value over the five corners, at the corner named; the source says what was simul
      - tt
      - met
      - model and logic
-   * - Model against the extracted VCO, band centres
+   * - Model against the extracted VCO, band centres, against transistor
+       runs at the model bench's 1 ps step
      - at most 0.3
      - 0.0882 %
      - highf_cold
@@ -384,6 +391,11 @@ periodic-steady-state figure.
 
 .. image:: plot_phase_noise.png
 
+Start-up is read in band 15, the lowest, at vtune 0.3 V, from the enable edge
+with the tank's thermal noise as the only seed (startup bench). Bands 0 to 3,
+which have the least tail current, start more slowly at the hot corners with
+worst-case passives. Their start-up is not specified.
+
 .. image:: plot_startup.png
 
 Behavioural model
@@ -418,6 +430,10 @@ large-signal capacitance. A least-squares fit of the tank equation to the
 core runs gives L and C_b, and the bank units place every band at 0.75 V.
 The model's phase noise at 10 MHz (pn10m) is a fixed -120 dBc/Hz for the
 record, not a fit, and the model adds no noise (see Open items).
+
+The model's band centres are checked against transistor runs at the model
+bench's 1 ps step, from which the model is also fitted. The step's own
+frequency error, which grows with frequency, is not in this figure.
 
 Model figures from the same CI run (commit 173910f), each corner fitted on its own:
 

@@ -57,6 +57,10 @@ other blocks are not drawn. The whole circuit calibrates at all five corners:
 | ff_hot | 9 | 277 | 114.4 |
 | highf_cold | 10 | 240 | 108.1 |
 
+The main bench integrates at a 2 ps step, which reads the VCO about 1 % low,
+so these band edges and margins are those of that simulated VCO. The band
+table's edges are closer to the circuit's.
+
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Whole circuit, 40 ns counts, vtune held at 0.75 V, calibrates to 26.0 GHz: the band picked holds 26.0 GHz within 0.3 to 1.2 V (margin) | at least 0 | 229.51 | MHz | tt | 229.51 | 229.51 | met on the schematic |
@@ -104,6 +108,10 @@ other blocks are not drawn. The whole circuit calibrates at all five corners:
 | Smallest tank swing per side, at least 3 dB above the 0.25 V the prescaler is proven at | at least 0.354 | 0.25955 | V | lowf_hot | 0.25955 | 0.54666 | missed on the schematic |
 | Division ratio at 31.6 GHz with 0.25 V per side | at least 63.9, at most 64.1 | 63.993 | ratio | ss_cold | 63.993 | 63.995 | met on the schematic |
 | Division ratio at 22.0 GHz with 0.25 V per side | at least 63.9, at most 64.1 | 63.994 | ratio | ss_cold | 63.994 | 63.995 | met on the schematic |
+
+The row of the model's band-centre frequency is against transistor runs at
+the model bench's 1 ps step, from which the model is also fitted. The step's
+own frequency error, which grows with frequency, is not in this figure.
 
 The output row also holds at the crossings of the specification's ranges
 outside the sign-off corners (the crossings run on the cells of 3310ff7,
