@@ -301,10 +301,10 @@ steps and once from its own operating point.
        from a current kick and holds its first point 2 ns; the trims' park
        gates settle most bands in their first run. Extraction and the
        replica-loop gate bias then added more than these saved.
-     - doc/runtime.rst. Not met: the CI run named in the README (173910f,
-       with the model's benches and the flow in) took 279.2 core-minutes
-       against 190; its longest run, the main bench at highf_cold, took 35.0
-       minutes against 40. ``ci_two_core_budget`` stays in signoff/pending
+     - doc/runtime.rst. Not met: the last CI run (388cfbd, with the
+       model's benches and the flow in) took 284.3 core-minutes against 190;
+       its longest run, the main bench at highf_cold, took 35.3 minutes
+       against 40. ``ci_two_core_budget`` stays in signoff/pending
        with the attempts.
 
 Review of the extracted design

@@ -1,8 +1,9 @@
 Run times
 =========
 
-Every ngspice run uses one thread. The figures below come from the CI run named
-in the README, on this machine (8 cores, up to eight runs at once).
+Every ngspice run uses one thread. The per-bench figures and the budget below
+come from the CI run of 388cfbd, on this machine (8 cores, up to eight runs at
+once).
 
 Where the time goes
 -------------------
@@ -66,7 +67,7 @@ Trapezoidal integration at 1 ps stays in every bench but main, which runs at
 Per bench
 ---------
 
-From the CI run of commit 173910f on a clean clone with an empty HOME. The time of a
+From the CI run of commit 388cfbd on a clean clone with an empty HOME. The time of a
 deck bench is from its deck being written to its log's last line, and that of a command
 bench from its command line to its log's last line, one thread a run (the flow takes
 two) with up to eight runs sharing the machine.
@@ -86,64 +87,64 @@ two) with up to eight runs sharing the machine.
      - ff_hot=0.1 highf_cold=0.1 lowf_hot=0.1 ss_cold=0.1 tt=0.1
    * - cal_model
      - 5
-     - 7.4
-     - 1.6
-     - ff_hot=1.6 highf_cold=1.6 lowf_hot=1.3 ss_cold=1.5 tt=1.5
+     - 8.8
+     - 1.9
+     - ff_hot=1.9 highf_cold=1.9 lowf_hot=1.7 ss_cold=1.7 tt=1.7
    * - core
      - 5
      - 0.3
      - 0.1
-     - ff_hot=0.1 highf_cold=0.0 lowf_hot=0.1 ss_cold=0.0 tt=0.0
+     - ff_hot=0.1 highf_cold=0.1 lowf_hot=0.1 ss_cold=0.0 tt=0.0
    * - flow
      - 1
-     - 1.9
-     - 1.9
+     - 2.4
+     - 2.4
      - one run, no corners
    * - logic_reset
      - 1
-     - 0.5
-     - 0.5
+     - 0.6
+     - 0.6
      - one run, no corners
    * - main
      - 5
-     - 126.1
-     - 35.0
-     - ff_hot=22.5 highf_cold=35.0 lowf_hot=21.0 ss_cold=25.6 tt=22.1
+     - 121.8
+     - 35.3
+     - ff_hot=21.9 highf_cold=35.3 lowf_hot=19.3 ss_cold=25.0 tt=20.3
    * - match
      - 20
-     - 12.7
-     - 0.8
-     - 20 samples at tt, 0.55 to 0.82 each
+     - 15.5
+     - 1.0
+     - 20 samples at tt, 0.62 to 0.97 each
    * - model
      - 5
-     - 23.0
-     - 5.1
-     - ff_hot=4.9 highf_cold=5.1 lowf_hot=3.8 ss_cold=4.6 tt=4.5
+     - 26.3
+     - 5.6
+     - ff_hot=5.6 highf_cold=5.6 lowf_hot=4.3 ss_cold=5.3 tt=5.5
    * - pnoise
      - 5
      - 5.9
-     - 1.4
-     - ff_hot=1.0 highf_cold=1.4 lowf_hot=1.2 ss_cold=1.3 tt=1.0
+     - 1.5
+     - ff_hot=1.1 highf_cold=1.5 lowf_hot=1.3 ss_cold=1.2 tt=0.7
    * - prescaler
      - 5
-     - 7.1
+     - 6.9
      - 1.8
-     - ff_hot=1.8 highf_cold=1.4 lowf_hot=1.4 ss_cold=1.4 tt=1.2
+     - ff_hot=1.8 highf_cold=1.4 lowf_hot=1.3 ss_cold=1.3 tt=1.2
    * - startup
      - 5
-     - 7.2
-     - 1.6
-     - ff_hot=1.4 highf_cold=1.6 lowf_hot=1.4 ss_cold=1.3 tt=1.6
+     - 8.0
+     - 1.8
+     - ff_hot=1.6 highf_cold=1.8 lowf_hot=1.5 ss_cold=1.4 tt=1.7
    * - tune
      - 5
-     - 68.9
-     - 17.8
-     - ff_hot=12.9 highf_cold=17.8 lowf_hot=11.8 ss_cold=14.1 tt=12.3
+     - 65.7
+     - 19.1
+     - ff_hot=11.8 highf_cold=19.1 lowf_hot=11.7 ss_cold=12.2 tt=10.9
    * - varbias
      - 5
      - 1.2
-     - 0.4
-     - ff_hot=0.4 highf_cold=0.1 lowf_hot=0.3 ss_cold=0.2 tt=0.2
+     - 0.3
+     - ff_hot=0.3 highf_cold=0.1 lowf_hot=0.3 ss_cold=0.3 tt=0.2
    * - bank_balance (cap_bank)
      - 5
      - 0.1
@@ -161,22 +162,23 @@ two) with up to eight runs sharing the machine.
      - ff_hot=0.0 highf_cold=0.0 lowf_hot=0.0 ss_cold=0.0 tt=0.0
    * - faults
      - 4
-     - 8.6
-     - 4.6
-     - wall minutes of each fault's folder: bank_plate_one_side (cap_bank) 0.2; bank_unit_side_typo (waltz_tank) 4.6; freeze_swapped (waltz_tank) 3.3; wrap_rising_edge (waltz_tank) 0.5
+     - 10.9
+     - 5.7
+     - wall minutes of each fault's folder: bank_plate_one_side (cap_bank) 0.2; bank_unit_side_typo (waltz_tank) 5.7; freeze_swapped (waltz_tank) 4.4; wrap_rising_edge (waltz_tank) 0.6
 
 
 Budget
 ------
 
-The CI run of 173910f took 279.2 core-minutes by the shell's ``time`` of the
-whole of .ci/run (276.8 user and 2.4 system) and 40.9 minutes of wall time
-on 8 cores. The longest single run was the main bench at highf_cold, 35.0
+The CI run of 388cfbd took 284.3 core-minutes by the shell's ``time`` of the
+whole of .ci/run (281.7 user and 2.5 system) and 42.3 minutes of wall time
+on 8 cores. The longest single run was the main bench at highf_cold, 35.3
 minutes, inside the 40 minutes allowed for one run. The sum is not inside the
-budget: it is over the two-core ceiling of 190 by about 89 core-minutes
+budget: it is over the two-core ceiling of 190 by about 94 core-minutes
 (``ci_two_core_budget`` in signoff/pending). The model's benches and the flow
-take about 32 of them (model 23, cal_model 7.4, flow 2). The run of 3310ff7,
-on the same cells, gave the same figures in 277.6 core-minutes. The same
+take about 37 of them (model 26, cal_model 8.8, flow 2.4). The runs of
+3310ff7 and 173910f, on the same cells and benches, gave the same figures in
+277.6 and 279.2 core-minutes. The same
 decks have taken up to 20 % more or less from one run to the next, with the
 load of the machine: the run of 1b7e27d, on the same benches and nearly the
 same cells, took 328.5 core-minutes, and its main bench at highf_cold 41.7
