@@ -350,8 +350,8 @@ closer to the circuit's.
      - tt
      - met
      - model and logic
-   * - Model against the extracted VCO, band centres, against transistor
-       runs at the model bench's 1 ps step
+   * - Model against the extracted VCO, band centres (transistor runs at the
+       model bench's 1 ps step)
      - at most 0.3
      - 0.0882 %
      - highf_cold
