@@ -510,5 +510,6 @@ attempts on it.
 - There is no amplitude loop yet, so the swing follows the band and corner.
 - The model's phase-noise parameter is a fixed -120 dBc/Hz, not a fit from a
   .noise run of the blocks, and the model adds no noise.
-- The whole CI run takes more CPU than the two-core budget allows
-  (doc/runtime.rst).
+- The whole CI run takes more CPU than the two-core budget allows, and in
+  the last run its longest run, the main bench at highf_cold, took 41.3
+  minutes against 40 (doc/runtime.rst).

@@ -301,9 +301,9 @@ steps and once from its own operating point.
        from a current kick and holds its first point 2 ns; the trims' park
        gates settle most bands in their first run. Extraction and the
        replica-loop gate bias then added more than these saved.
-     - doc/runtime.rst. Not met: the last CI run (388cfbd, with the
-       model's benches and the flow in) took 284.3 core-minutes against 190;
-       its longest run, the main bench at highf_cold, took 35.3 minutes
+     - doc/runtime.rst. Not met: the last CI run (89e9b29, with the
+       model's benches and the flow in) took 334.0 core-minutes against 190;
+       its longest run, the main bench at highf_cold, took 41.3 minutes
        against 40. ``ci_two_core_budget`` stays in signoff/pending
        with the attempts.
 

@@ -2,7 +2,7 @@ Run times
 =========
 
 Every ngspice run uses one thread. The per-bench figures and the budget below
-come from the CI run of 388cfbd, on this machine (8 cores, up to eight runs at
+come from the CI run of 89e9b29, on this machine (8 cores, up to eight runs at
 once).
 
 Where the time goes
@@ -67,7 +67,7 @@ Trapezoidal integration at 1 ps stays in every bench but main, which runs at
 Per bench
 ---------
 
-From the CI run of commit 388cfbd on a clean clone with an empty HOME. The time of a
+From the CI run of commit 89e9b29 on a clean clone with an empty HOME. The time of a
 deck bench is from its deck being written to its log's last line, and that of a command
 bench from its command line to its log's last line, one thread a run (the flow takes
 two) with up to eight runs sharing the machine.
@@ -87,72 +87,72 @@ two) with up to eight runs sharing the machine.
      - ff_hot=0.1 highf_cold=0.1 lowf_hot=0.1 ss_cold=0.1 tt=0.1
    * - cal_model
      - 5
-     - 8.8
+     - 8.5
      - 1.9
-     - ff_hot=1.9 highf_cold=1.9 lowf_hot=1.7 ss_cold=1.7 tt=1.7
+     - ff_hot=1.8 highf_cold=1.8 lowf_hot=1.4 ss_cold=1.6 tt=1.9
    * - core
      - 5
      - 0.3
      - 0.1
-     - ff_hot=0.1 highf_cold=0.1 lowf_hot=0.1 ss_cold=0.0 tt=0.0
+     - ff_hot=0.1 highf_cold=0.1 lowf_hot=0.1 ss_cold=0.1 tt=0.1
    * - flow
      - 1
-     - 2.4
-     - 2.4
+     - 2.2
+     - 2.2
      - one run, no corners
    * - logic_reset
      - 1
-     - 0.6
-     - 0.6
+     - 0.4
+     - 0.4
      - one run, no corners
    * - main
      - 5
-     - 121.8
-     - 35.3
-     - ff_hot=21.9 highf_cold=35.3 lowf_hot=19.3 ss_cold=25.0 tt=20.3
+     - 150.6
+     - 41.3
+     - ff_hot=28.5 highf_cold=41.3 lowf_hot=23.2 ss_cold=31.9 tt=25.6
    * - match
      - 20
-     - 15.5
-     - 1.0
-     - 20 samples at tt, 0.62 to 0.97 each
+     - 17.1
+     - 1.1
+     - 20 samples at tt, 0.66 to 1.14 each
    * - model
      - 5
-     - 26.3
-     - 5.6
-     - ff_hot=5.6 highf_cold=5.6 lowf_hot=4.3 ss_cold=5.3 tt=5.5
+     - 27.2
+     - 5.9
+     - ff_hot=5.7 highf_cold=5.9 lowf_hot=4.7 ss_cold=5.7 tt=5.2
    * - pnoise
      - 5
-     - 5.9
-     - 1.5
-     - ff_hot=1.1 highf_cold=1.5 lowf_hot=1.3 ss_cold=1.2 tt=0.7
+     - 6.5
+     - 1.6
+     - ff_hot=1.1 highf_cold=1.4 lowf_hot=1.4 ss_cold=1.6 tt=0.9
    * - prescaler
-     - 5
-     - 6.9
-     - 1.8
-     - ff_hot=1.8 highf_cold=1.4 lowf_hot=1.3 ss_cold=1.3 tt=1.2
-   * - startup
      - 5
      - 8.0
      - 1.8
-     - ff_hot=1.6 highf_cold=1.8 lowf_hot=1.5 ss_cold=1.4 tt=1.7
+     - ff_hot=1.8 highf_cold=1.6 lowf_hot=1.5 ss_cold=1.6 tt=1.5
+   * - startup
+     - 5
+     - 10.7
+     - 2.3
+     - ff_hot=2.3 highf_cold=2.2 lowf_hot=1.8 ss_cold=2.2 tt=2.2
    * - tune
      - 5
-     - 65.7
-     - 19.1
-     - ff_hot=11.8 highf_cold=19.1 lowf_hot=11.7 ss_cold=12.2 tt=10.9
+     - 78.8
+     - 21.5
+     - ff_hot=15.0 highf_cold=21.5 lowf_hot=14.2 ss_cold=14.7 tt=13.4
    * - varbias
      - 5
-     - 1.2
-     - 0.3
-     - ff_hot=0.3 highf_cold=0.1 lowf_hot=0.3 ss_cold=0.3 tt=0.2
+     - 1.5
+     - 0.4
+     - ff_hot=0.4 highf_cold=0.1 lowf_hot=0.4 ss_cold=0.4 tt=0.3
    * - bank_balance (cap_bank)
      - 5
-     - 0.1
+     - 0.2
      - 0.0
      - ff_hot=0.0 highf_cold=0.0 lowf_hot=0.0 ss_cold=0.0 tt=0.0
    * - varactor_cv (varactor)
      - 5
-     - 0.0
+     - 0.1
      - 0.0
      - ff_hot=0.0 highf_cold=0.0 lowf_hot=0.0 ss_cold=0.0 tt=0.0
    * - core_alone (vco_core)
@@ -162,24 +162,25 @@ two) with up to eight runs sharing the machine.
      - ff_hot=0.0 highf_cold=0.0 lowf_hot=0.0 ss_cold=0.0 tt=0.0
    * - faults
      - 4
-     - 10.9
-     - 5.7
-     - wall minutes of each fault's folder: bank_plate_one_side (cap_bank) 0.2; bank_unit_side_typo (waltz_tank) 5.7; freeze_swapped (waltz_tank) 4.4; wrap_rising_edge (waltz_tank) 0.6
+     - 11.4
+     - 6.2
+     - wall minutes of each fault's folder: bank_plate_one_side (cap_bank) 0.2; bank_unit_side_typo (waltz_tank) 6.2; freeze_swapped (waltz_tank) 4.5; wrap_rising_edge (waltz_tank) 0.5
 
 
 Budget
 ------
 
-The CI run of 388cfbd took 284.3 core-minutes by the shell's ``time`` of the
-whole of .ci/run (281.7 user and 2.5 system) and 42.3 minutes of wall time
-on 8 cores. The longest single run was the main bench at highf_cold, 35.3
-minutes, inside the 40 minutes allowed for one run. The sum is not inside the
-budget: it is over the two-core ceiling of 190 by about 94 core-minutes
+The CI run of 89e9b29 took 334.0 core-minutes by the shell's ``time`` of the
+whole of .ci/run (331.3 user and 2.8 system) and 49.3 minutes of wall time
+on 8 cores. Neither limit is met. The sum is over the two-core ceiling of 190
+by about 144 core-minutes, and the longest single run, the main bench at
+highf_cold, took 41.3 minutes against the 40 allowed for one run
 (``ci_two_core_budget`` in signoff/pending). The model's benches and the flow
-take about 37 of them (model 26, cal_model 8.8, flow 2.4). The runs of
-3310ff7 and 173910f, on the same cells and benches, gave the same figures in
-277.6 and 279.2 core-minutes. The same
-decks have taken up to 20 % more or less from one run to the next, with the
+take about 38 of them (model 27, cal_model 8.5, flow 2.2). The runs of
+3310ff7, 173910f and 388cfbd, on the same cells and benches, gave the same
+figures in 277.6, 279.2 and 284.3 core-minutes, with their longest run (main
+at highf_cold) at 35.1, 35.0 and 35.3 minutes. The same
+decks have taken about 20 % more or less from one run to the next, with the
 load of the machine: the run of 1b7e27d, on the same benches and nearly the
 same cells, took 328.5 core-minutes, and its main bench at highf_cold 41.7
 minutes.

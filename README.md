@@ -47,10 +47,11 @@ OpenROAD flow. Every transistor figure comes from netlists in which
 the core, the varactor and the bank are Magic's extraction of their drawn
 layout (capacitance only, fingers merged) and every other block is its
 schematic; the sign-off's status column says "on the schematic" because those
-other blocks are not drawn. The CI run of 388cfbd, whose change from 173910f
-is to documents alone, printed the same table and verdicts in 284.3
-core-minutes and 42.3 minutes on 8 cores; the run times in `doc/runtime.rst`
-are from it. The whole circuit calibrates at all five corners:
+other blocks are not drawn. The CI run of 89e9b29, whose change from 173910f
+is to documents alone, printed the same table and verdicts in 334.0
+core-minutes and 49.3 minutes on 8 cores, over the two-core budget of 190 and
+with its longest run at 41.3 minutes, over the 40 for one run; the run times
+in `doc/runtime.rst` are from it. The whole circuit calibrates at all five corners:
 
 | Corner | Band picked | Hold margin (MHz) | Power (mW) |
 |---|---|---|---|
@@ -146,8 +147,8 @@ last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
 means that every miss is on the list in `signoff/pending`, which is printed at
 the end of every CI run.
 
-Run the typical calibration (the main bench at tt; in the CI run of 388cfbd it
-took 20 minutes of one core):
+Run the typical calibration (the main bench at tt; in the CI run of 89e9b29 it
+took 26 minutes of one core):
 
     make main
 
